@@ -1,0 +1,26 @@
+SOPLAR delay from the pulse's 50% crossing at the near pin to the Schmitt trigger output
+.include cells/soplar_core.spice
+.include cells/soplar_rx.spice
+.include cells/soplar.spice
+.include benches/ladder.spice
+.include benches/channel.spice
+.include build/stim/delay_tx.spice
+
+vsup src_set 0 dc {vdd}
+
+.options method=gear reltol=1e-4
+.control
+save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) @n.xnear.xrx.xcore.xext.xmt1.nsg13_lv_nmos[vdss] v(xnear.xrx.xcore.xst.tail) @n.xnear.xrx.xcore.xst.xt1.nsg13_lv_nmos[vdss]
+tran 20p 700n 0 20p
+meas tran pin_idle_v avg v(pin) from=200n to=290n
+let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xnear.xrx.xcore.xext.xmt1.nsg13_lv_nmos[vdss]
+let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xnear.xrx.xcore.xst.xt1.nsg13_lv_nmos[vdss]
+meas tran ext_tail_margin_v min ext_margin from=290n to=650n
+meas tran st_tail_margin_v min st_margin from=290n to=650n
+set wr_singlescale
+set wr_vecnames
+let pin = v(pin)
+let rx_out = v(rx_near)
+wrdata delay.dat pin rx_out
+.endc
+.end

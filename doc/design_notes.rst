@@ -1,0 +1,69 @@
+Design notes
+============
+
+Failures met while designing, with their cause and fix. Figures come from schematic runs at the
+typical corner unless a note says otherwise.
+
+Extractor
+---------
+
+Front-end gain of 1.25 with a 60 fF feedback capacitor
+   The first cut set the pulse gain by ``C_in`` over a 60 fF ``C_f``, expecting about 2.8. The
+   inverter's own gain at 150 MHz is only about 10, so the loop gain was near 1 and the closed
+   loop gave half the ratio. ``C_f`` went down to 17 fF (3.3 um square) and rhigh up to 100 um
+   to keep the corner near 30 MHz; ``fe_gain`` is 2.56 and the chain gain 9.0.
+
+Pair tail at the edge of saturation
+   The extractor tail's least Vds - Vdsat during received pulses is about 0 at tt
+   (``ext_tail_margin_v`` in ``link`` and ``delay``). The replica output, and with it the tail,
+   drops by m times the pin dip. Still open: it will be worse at ss_cold, and the fix (a wider
+   bias unit or a lower pair Vgs) belongs to closing the corners.
+
+Untrimmed offset above its budget
+   The ripple mismatch run gives a standard deviation of 7.2 mV between the main inverter and
+   the replica, about 2.8 mV at the pin, against the 4 mV three-sigma budget. The replica's
+   short NMOS (0.8 um by 0.13 um, chosen for the trip point's headroom) dominates. Still open
+   for the mismatch work; the ten samples receive without error.
+
+Transmitter
+-----------
+
+Slow threshold after the RC delay line
+   A Schmitt trigger driven straight from the slow ramp lagged 1.3 ns and gave 4.7 to 4.9 ns
+   pulses. A wide threshold inverter driving a minimum stage ahead of it brought the pulse to
+   2.9 ns.
+
+Rising and falling pulses of unequal width
+   With the ramp capacitor all on vss the widths were 3.22 and 2.83 ns, because the pulse pulls
+   vdd down by 0.2 V and moves the threshold. Splitting the capacitor 40/60 between vdd and vss
+   gave 2.91 and 2.96 ns.
+
+Schmitt trigger
+---------------
+
+Slow first cut
+   4u by 0.5u input devices loaded the 40 kohm sources with up to 20 fF (2.45 ns delay). A
+   3u by 0.3u pair with minimum-length loads and a 2x output mirror gave 1.34 ns.
+
+Small pulses lost to gate-drain coupling
+   The latch swing coupled back through the input devices into the 40 kohm sources and cut a
+   150 mV input below threshold. Half-size neutralising devices cross-connected to the latch
+   nodes cancel it.
+
+Decoder and benches
+-------------------
+
+Co-simulation cannot be restarted
+   An operating point, a parameter change and a reset before the transient left Icarus with
+   "This VVP simulation has already run". The benches with the decoder now run one transient
+   only, and the bench supply has a remote sense (an integrator frozen by a 1 F hold) that lifts
+   the source by the idle drop at the operating point.
+
+Icarus time reversal
+   With a 1 ps time unit, every rejected ngspice step of up to 10 ps was reported as a time
+   reversal, which voids the run. The wrapper now has a 100 ps precision, above the 50 ps
+   largest step; the clock comes from ngspice, so only the moment an input is seen is rounded.
+
+Reset never applied in the first sanity bench
+   ``rst_n`` was set low where it was declared, which gives no falling edge, so the
+   asynchronous reset never fired. The bench drives it low after a short delay.

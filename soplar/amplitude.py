@@ -1,0 +1,180 @@
+"""Link runs at a set pulse amplitude: the 30 mV link, and the 1 mV bisection of the least
+error-free amplitude on 32-bit bursts."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from soplar import measure, stimulus
+
+ROOT = Path.cwd()
+
+CALIBRATION_OHM = (1e-3, 200.0)
+
+START_AMPLITUDE_V = 20e-3
+BRACKET_V = 4e-3
+RESOLUTION_V = 1e-3
+WIDENINGS = 4
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise RunError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def deck(env, ratt, decode, stop_s, data_name):
+    includes = ["cells/soplar_core.spice", "cells/soplar_rx.spice", "benches/ladder.spice",
+                "benches/burst.spice", "build/stim/link20.spice"]
+    lines = [f"* amplitude run, ratt {ratt:.3f} ohm",
+             f'.include "{env["SIGNOFF_HEADER"]}"',
+             f'.include "{env["SIGNOFF_NETLIST"]}"',
+             *(f'.include "{ROOT / name}"' for name in includes),
+             f".param ratt={ratt:.4f}",
+             "vsup src_set 0 dc {vdd}"]
+    if decode:
+        lines += [f'.include "{ROOT / "benches/decoder.spice"}"',
+                  f'.model dec d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/soplar_dec.vvp"}"] delay=1e-12',
+                  "xdec rx_buf data valid locked miss soplar_bench_dec"]
+    lines += [".control",
+              "save v(pin) v(data) v(valid) v(miss) v(locked)" if decode else "save v(pin)",
+              f"tran 50p {stop_s * 1e9:.0f}n 0 50p",
+              "meas tran cal_idle avg v(pin) from=150n to=220n",
+              f"meas tran cal_low min v(pin) from=220n to={stop_s * 1e9:.0f}n",
+              "let depth_v = cal_idle - cal_low",
+              "print depth_v"]
+    if decode:
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  "let data = v(data)", "let valid = v(valid)", "let miss = v(miss)", "let locked = v(locked)",
+                  f"wrdata {data_name} data valid miss locked"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(env, text, name):
+    folder = Path(env["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if ERROR_LINE.search(line) and "measure" not in line.lower()]
+    if done.returncode or bad:
+        raise RunError(f"ngspice failed in {path.name}: {bad[:2] or done.returncode}")
+    found = re.findall(r"^depth_v\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise RunError(f"{path.name}: no pin depth was printed")
+    return float(found[-1])
+
+
+class Attenuator:
+    """Pin depth against the far sink's series resistance, depth = k / (r0 + ratt). Two short
+    runs without the decoder fit r0; k follows the latest run, so that a burst's deepest dip,
+    which overlapping pulses make a little deeper than a lone pulse, steers the next one."""
+
+    def __init__(self, env):
+        points = [(ratt, simulate(env, deck(env, ratt, False, 320e-9, None), f"cal_{index}"))
+                  for index, ratt in enumerate(CALIBRATION_OHM)]
+        (ratt_a, depth_a), (ratt_b, depth_b) = points
+        if abs(depth_a - depth_b) < 1e-6:
+            raise RunError(f"the pin depth does not move with ratt: {points}")
+        self.r0 = (depth_b * ratt_b - depth_a * ratt_a) / (depth_a - depth_b)
+        self.record(ratt_b, depth_b)
+
+    def record(self, ratt, depth):
+        self.k = depth * (self.r0 + ratt)
+
+    def resistance(self, target):
+        ratt = self.k / target - self.r0
+        if ratt < 0:
+            raise RunError(f"{target * 1e3:.1f} mV is above the transmitter's full amplitude")
+        return ratt
+
+
+def link_at(env, attenuator, target, tag, tolerance=None, tries=3):
+    """Errors of a 32-bit burst at about the target depth; returns the deepest dip that the pin
+    saw in the burst. With a tolerance, the burst is repeated (up to the given count) with the
+    resistance refitted until its depth lies within the tolerance of the target."""
+    for attempt in range(tries if tolerance else 1):
+        ratt = attenuator.resistance(target)
+        name = f"burst_{tag}_{attempt}"
+        depth = simulate(env, deck(env, ratt, True, 2400e-9, f"{name}.dat"), name)
+        attenuator.record(ratt, depth)
+        if tolerance is None or abs(depth - target) <= tolerance:
+            break
+    else:
+        raise RunError(f"no burst came within {tolerance * 1e3:.1f} mV of {target * 1e3:.1f} mV in {tries} runs")
+    wave = measure.read_waveform(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", ["data", "valid", "miss", "locked"])
+    frame = stimulus.frame_bits()
+    end = stimulus.frame_end(frame, stimulus.bit_period(20)) + stimulus.FRAME_TAIL_S
+    errors = measure.count_errors(wave, frame[len(stimulus.PREAMBLE):], stimulus.FRAME_START_S, end,
+                                  float(env["SIGNOFF_VDD"]) / 2)
+    return depth, errors["errors"]
+
+
+def bisect(env, start=START_AMPLITUDE_V):
+    """Least error-free amplitude to 1 mV. The bracket starts about the start amplitude and
+    widens while both ends agree."""
+    runs = []
+    attenuator = Attenuator(env)
+
+    def passes(target):
+        depth, errors = link_at(env, attenuator, target, f"{len(runs)}")
+        runs.append((depth, errors))
+        return depth, errors == 0
+
+    low, low_ok = passes(start - BRACKET_V)
+    high, high_ok = passes(start + BRACKET_V)
+    for _ in range(WIDENINGS):
+        if low_ok and high_ok:
+            high, low = low, None
+            low, low_ok = passes(high - 2 * BRACKET_V)
+        elif not low_ok and not high_ok:
+            low = high
+            high, high_ok = passes(low + 2 * BRACKET_V)
+        else:
+            break
+    if low_ok or not high_ok:
+        raise RunError(f"no bracket after {WIDENINGS} widenings: {runs}")
+    while high - low > RESOLUTION_V:
+        depth, ok = passes((high + low) / 2)
+        if ok:
+            high = depth
+        else:
+            low = depth
+    return high, runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", choices=["link30", "sensitivity"])
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        if args.run == "link30":
+            depth, errors = link_at(env, Attenuator(env), 30e-3, "30mv", tolerance=0.5e-3)
+            print(f"pulse_mv = {depth * 1e3:.3f}")
+            print(f"errors = {errors}")
+        else:
+            least, runs = bisect(env)
+            print(f"min_amp_mv = {least * 1e3:.3f}")
+            print(f"transistor_runs = {len(runs)}")
+    except (RunError, measure.WaveformError) as error:
+        print(f"amplitude error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,185 @@
+from pathlib import Path
+
+import pytest
+
+from soplar import measure, stimulus
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+STEP = 50e-12
+
+
+def ramp_trace(events, stop, low=0.0, high=VDD, edge=100e-12):
+    """Piecewise-linear trace sampled every 50 ps; events are (time, level) steps with 100 ps edges."""
+    times = [index * STEP for index in range(int(stop / STEP) + 1)]
+    values = []
+    for time in times:
+        level = low
+        for when, target in events:
+            if time >= when + edge:
+                level = target
+            elif time > when:
+                level = level + (target - level) * (time - when) / edge
+        values.append(level)
+    return times, values
+
+
+def decoder_wave(bits, flips=(), misses=(), skip=()):
+    period = 50e-9
+    start = 300e-9
+    data_events, valid_events, miss_events = [], [], []
+    for index, bit in enumerate(bits):
+        if index in skip:
+            continue
+        at = start + index * period
+        value = bit ^ (index in flips)
+        data_events.append((at, VDD if value else 0.0))
+        valid_events += [(at, VDD), (at + 6.25e-9, 0.0)]
+    for at in misses:
+        miss_events += [(at, VDD), (at + 6.25e-9, 0.0)]
+    stop = start + len(bits) * period + 100e-9
+    time, data = ramp_trace(data_events, stop)
+    _, valid = ramp_trace(valid_events, stop)
+    _, miss = ramp_trace(miss_events, stop)
+    return {"time": time, "data": data, "valid": valid, "miss": miss, "locked": [0.0] * len(time)}
+
+
+BITS = stimulus.prbs7(32)
+
+
+def test_clean_frame_counts_no_error():
+    found = measure.count_errors(decoder_wave(BITS), BITS, 0, 2e-6, VDD / 2)
+    assert found["errors"] == 0
+    assert found["decoded_bits"] == 32
+
+
+def test_planted_flips_are_counted():
+    found = measure.count_errors(decoder_wave(BITS, flips=(0, 7, 31)), BITS, 0, 2e-6, VDD / 2)
+    assert found["wrong_bits"] == 3
+    assert found["errors"] == 3
+
+
+def test_missing_bits_and_miss_flags_are_counted():
+    found = measure.count_errors(decoder_wave(BITS[:30], misses=(1.7e-6,)), BITS, 0, 2.1e-6, VDD / 2)
+    assert found["missing_bits"] == 2
+    assert found["miss_flags"] == 1
+    assert found["errors"] == 3
+
+
+def test_miss_flag_after_the_frame_is_not_counted():
+    found = measure.count_errors(decoder_wave(BITS, misses=(1.95e-6,)), BITS, 0, 1.9e-6, VDD / 2)
+    assert found["miss_flags"] == 0
+
+
+def pin_and_output(delays, depth=0.05, width=3e-9, out_width=4e-9):
+    """Pin dips of the given depth at 100 ns spacing, output pulses the given delays after each
+    dip's 50% crossing on the way down (the falling edge takes 1 ns, so 50% is 0.5 ns in)."""
+    pin_events, out_events = [], []
+    for index, delay in enumerate(delays):
+        at = 100e-9 + index * 100e-9
+        pin_events += [(at, VDD - depth), (at + width, VDD)]
+        rise = at + 0.5e-9 + delay - 0.5e-9 * 0.1  # output edges take 100 ps, 50% is 50 ps in
+        out_events += [(rise, VDD), (rise + out_width, 0.0)]
+    stop = 100e-9 + len(delays) * 100e-9
+    time, pin = ramp_trace(pin_events, stop, low=VDD, high=VDD, edge=1e-9)
+    _, out = ramp_trace(out_events, stop)
+    return time, pin, out, [100e-9 + index * 100e-9 for index in range(len(delays))]
+
+
+def test_delay_known_to_the_picosecond():
+    time, pin, out, starts = pin_and_output([3.217e-9])
+    found = measure.pulse_delays(time, pin, out, starts, 30e-9, VDD / 2)
+    assert found[0] == pytest.approx(3.217e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("delays", [[2.0e-9, 5.5e-9], [5.5e-9, 2.0e-9]])
+def test_worst_delay_in_both_orders(delays):
+    time, pin, out, starts = pin_and_output(delays)
+    found = measure.pulse_delays(time, pin, out, starts, 30e-9, VDD / 2)
+    assert measure.worst(found) == pytest.approx(5.5e-9, abs=1e-12)
+    assert min(found) == pytest.approx(2.0e-9, abs=1e-12)
+
+
+def test_missing_output_pulse_fails():
+    time, pin, out, starts = pin_and_output([3e-9])
+    with pytest.raises(measure.WaveformError):
+        measure.pulse_delays(time, pin, [0.0] * len(out), starts, 30e-9, VDD / 2)
+
+
+MARKERS = (1.0e-6, 1.1e-6)
+
+
+def marker_output(extra=(), pulses=MARKERS, high_from=None):
+    events = []
+    for at in pulses:
+        events += [(at + 5e-9, VDD), (at + 9e-9, 0.0)]
+    for at in extra:
+        events += [(at, VDD), (at + 3e-9, 0.0)]
+    if high_from is not None:
+        events = [(high_from, VDD)] + events
+    events.sort()
+    return ramp_trace(events, 1.3e-6)
+
+
+def test_quiet_receiver_with_markers_has_no_transition():
+    time, out = marker_output()
+    found = measure.count_transitions(time, out, VDD / 2, (0.2e-6, 1.2e-6), MARKERS, 30e-9)
+    assert found["transitions"] == 0
+
+
+def test_flat_trace_through_the_markers_counts_a_miss():
+    time, out = marker_output(pulses=())
+    found = measure.count_transitions(time, out, VDD / 2, (0.2e-6, 1.2e-6), MARKERS, 30e-9)
+    assert found["missed_markers"] == 2
+    assert found["transitions"] >= 1
+
+
+def test_stray_pulse_gives_two_edges():
+    time, out = marker_output(extra=(0.5e-6,))
+    found = measure.count_transitions(time, out, VDD / 2, (0.2e-6, 1.2e-6), MARKERS, 30e-9)
+    assert found["stray_edges"] == 2
+
+
+def test_output_high_at_idle_counts_one():
+    time, out = marker_output(high_from=0.0)
+    found = measure.count_transitions(time, out, VDD / 2, (0.2e-6, 1.2e-6), MARKERS, 30e-9)
+    assert found["stuck_high"] == 1
+    assert found["transitions"] >= 1
+
+
+def test_double_pulse_on_a_marker_counts_one():
+    time, out = marker_output(extra=(1.0e-6 + 15e-9,))
+    found = measure.count_transitions(time, out, VDD / 2, (0.2e-6, 1.2e-6), MARKERS, 30e-9)
+    assert found["missed_markers"] == 1
+
+
+def test_settle_time_from_ramp_end():
+    times = [index * 1e-9 for index in range(1500)]
+    offset = [0.05 if time < 700e-9 else 0.001 for time in times]
+    output = [0.0] * len(times)
+    found = measure.settle_time(times, offset, output, VDD / 2, 200e-9, 1300e-9, 5e-3)
+    assert found == pytest.approx(499e-9, abs=1e-12)
+
+
+def test_unsettled_receiver_fails():
+    times = [index * 1e-9 for index in range(1500)]
+    with pytest.raises(measure.WaveformError):
+        measure.settle_time(times, [0.05] * len(times), [0.0] * len(times), VDD / 2, 200e-9, 1300e-9, 5e-3)
+
+
+@pytest.mark.parametrize("name", ["truncated.dat", "garbled.dat", "wrong_columns.dat", "absent.dat"])
+def test_bad_waveform_file_fails(name):
+    with pytest.raises(measure.WaveformError):
+        measure.read_waveform(CASES / name, ["data", "valid", "miss", "locked"])
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.worst([])
+
+
+def test_post_script_fails_without_its_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["link20"]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
