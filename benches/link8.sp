@@ -19,7 +19,7 @@ cbufm rx_buf_mid 0 5f
 xdec rx_buf_mid data valid locked miss soplar_bench_dec
 
 .control
-save v(src) v(pin) v(data) v(valid) v(miss) v(locked) v(sec8) v(xmid.xrx.xcore.xext.tail) @n.xmid.xrx.xcore.xext.xmt1.nsg13_lv_nmos[vdss] v(xmid.xrx.xcore.xst.tail) @n.xmid.xrx.xcore.xst.xt1.nsg13_lv_nmos[vdss]
+save v(src) v(pin) v(rx_mid) v(data) v(valid) v(miss) v(locked) v(sec8) v(xmid.xrx.xcore.xext.tail) @n.xmid.xrx.xcore.xext.xmt1.nsg13_lv_nmos[vdss] v(xmid.xrx.xcore.xst.tail) @n.xmid.xrx.xcore.xst.xt1.nsg13_lv_nmos[vdss]
 tran 50p 2400n 0 50p
 meas tran pin_idle_v avg v(sec8) from=150n to=200n
 meas tran pin_dip_v min v(sec8) from=200n to=2200n
@@ -36,5 +36,8 @@ let valid = v(valid)
 let miss = v(miss)
 let locked = v(locked)
 wrdata link20.dat data valid miss locked
+let rx_out = v(rx_mid)
+let node = v(sec8)
+wrdata receiver.dat rx_out node
 .endc
 .end

@@ -14,10 +14,24 @@ Front-end gain of 1.25 with a 60 fF feedback capacitor
    to keep the corner near 30 MHz; ``fe_gain`` is 2.56 and the chain gain 9.0.
 
 Pair tail at the edge of saturation
-   The extractor tail's least Vds - Vdsat during received pulses is about 0 at tt
-   (``ext_tail_margin_v`` in ``link`` and ``delay``). The replica output, and with it the tail,
-   drops by m times the pin dip. Still open: it will be worse at ss_cold, and the fix (a wider
-   bias unit or a lower pair Vgs) belongs to closing the corners.
+   The extractor tail's least Vds - Vdsat during received pulses is -3 mV at tt, -63 mV at
+   ss_cold and -85 mV at ss_hot (``ext_tail_margin_v`` in ``link``, whole ``signoff run`` of
+   2026-12-23, schematic). The replica output, and with it the tail, drops by m times the pin
+   dip. The link still decodes at every corner. Still open: the fix (a wider bias unit or a
+   lower pair Vgs) belongs to closing the corners.
+
+Front-end gain below 2.5 at ss_cold and ff_hot
+   ``fe_gain`` is 2.31 at ss_cold and 2.43 at ff_hot (2.56 at tt, 2.58 at ss_hot), from the
+   same run. The inverter's own pulse gain at the slow and the hot fast corner is too low for
+   the 17 fF feedback capacitor to set the gain by the ratio alone. Still open, first attempt.
+
+Second output pulse at the eighth section
+   At ss_cold the node eight sections from the source sees 214 mV pulses and gives a second
+   output pulse, about 15 ns wide, some 14 ns after each real one (``link8`` at ss_cold,
+   ``receiver.dat``). That falls at the edge of the decoder's two-cycle blanking, so the frame is
+   lost (32 errors, also at ss_hot). At tt and ff_hot the row is met. The cause is the front
+   end's recovery from a dip that takes the supply to 0.87 V, not the source reflection that
+   the blanking was made for. Still open, first attempt.
 
 Untrimmed offset above its budget
    The ripple mismatch run gives a standard deviation of 7.2 mV between the main inverter and
@@ -63,6 +77,15 @@ Icarus time reversal
    With a 1 ps time unit, every rejected ngspice step of up to 10 ps was reported as a time
    reversal, which voids the run. The wrapper now has a 100 ps precision, above the 50 ps
    largest step; the clock comes from ngspice, so only the moment an input is seen is rounded.
+
+Start-up pin level
+   The start-up bench prints ``pin_idle_v`` = 1.133 V at tt near the marker, 1.1 us after the
+   ramp: the pin is still creeping up through the terminations' 700 ns time constant. The
+   receiver has settled 55 ns after the ramp, and the marker is received.
+
+RATE = 40 blanking
+   At 40 Mb/s a false pulse 11 ns after a real one is 3.5 half-cycle units, inside the half-bit
+   window (3 to 5), so the blanking does not cover it. The stretch link at 40 Mb/s decodes at tt.
 
 Reset never applied in the first sanity bench
    ``rst_n`` was set low where it was declared, which gives no falling edge, so the

@@ -109,14 +109,17 @@ Cases of the second review
      - high
      - The decoder ignores any pulse within two clock cycles (12.5 to 18.75 ns) of the last
        accepted one, at 20 Mb/s on one clock edge; a half bit is three cycles or more.
-     - Covered: row ``link_section8`` (receiver at the eighth section, every corner).
+     - Covered: row ``link_section8`` (receiver at the eighth section, every corner). Met at tt
+       and ff_hot; at ss_cold and ss_hot that node gives a second output pulse of another
+       cause (see the design notes), so the row stays in ``signoff/pending``.
    * - 2
      - With k = 0.85 and m = 0.6 the coupling leaves little signal, and capacitance from the
        gate to ground subtracts more, so the open-loop inverter would need a pulse gain near 17.
      - medium
      - The front end is a capacitive amplifier: its pulse gain is set by ``C_in`` over the
        feedback cap_cmim beside rhigh, and the shifter's PMOS diode is shunted by a cap_cmim.
-     - Covered: row ``frontend_gain`` (2.5 least, every corner).
+     - Covered: row ``frontend_gain`` (2.5 least, every corner). Met at tt and ss_hot; 2.31 at
+       ss_cold and 2.43 at ff_hot, so the row stays in ``signoff/pending``.
    * - 3
      - The link, delay, droop and ripple rows must hold with the extracted core, but the
        configuration of kind models simulates the schematic, so a core whose parasitics add

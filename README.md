@@ -26,28 +26,51 @@ SystemVerilog decoder recovers the bits from the pulse spacing.
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet), from the run named in the
-last column, made on this machine on 2026-12-23. Limits are the specification's; rows marked
-"own" are the project's own. A row listed in `signoff/pending` is not signed off.
+Every figure below is from the schematic (the core is not drawn yet), from the whole
+`signoff run signoff/soplar.toml` that `.ci/run` made in a clean clone on 2026-12-23. Limits
+are the specification's; rows marked "own" are the project's own. The verdict of that run was
+not a sign-off: everything it left unmet is listed in `signoff/pending`.
 
-| row | limit | figure at tt | run |
-|---|---|---|---|
-| link_typical, link | 0 bit errors | 0 errors, 32 of 32 bits, 73.6 mV pulses | `signoff sim signoff/soplar.toml link --corner tt` |
-| delay | 8 ns at most | 0.99 ns | `signoff sim signoff/soplar.toml delay --corner tt` |
-| droop | 0 edges | 0 (pin saw 148 mV, 0.74 mV/ns) | `signoff sim signoff/soplar.toml droop --corner tt` |
-| ripple | 0 edges | 0 (pin saw 5.0 mV) | `signoff sim signoff/soplar.toml ripple --corner tt` |
-| ripple_mismatch | 0 edges, 10 samples | 0 in each; offset 7.2 mV sigma at the pair input | same run |
-| rx_current | 400 uA at most | 248 uA | `signoff sim signoff/soplar.toml current --corner tt` |
-| loop_stability | 45 deg least | 129 deg | `signoff sim signoff/soplar.toml loop --corner tt` |
-| startup | 1000 ns at most | 55 ns | `signoff sim signoff/soplar.toml startup --corner tt` |
-| link_section8 (own) | 0 bit errors | 0 errors | `signoff sim signoff/soplar.toml link8 --corner tt` |
-| frontend_gain (own) | 2.5 least | 2.56 (chain gain 9.0, pair gain 3.5) | `signoff sim signoff/soplar.toml frontend --corner tt` |
-| link_40m (stretch) | 0 bit errors | 0 errors | `signoff sim signoff/soplar.toml link40 --corner tt` |
-| ber, model_agreement | model rows | not built yet | |
-| decoder rows | logic rows | not built yet | |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| link_typical, link | 0 bit errors | 0 | 0 | 0 | 0 |
+| delay | 8 ns at most | 0.99 ns | 1.49 ns | 1.62 ns | 0.88 ns |
+| droop | 0 edges | 0 | 0 | 0 | 0 |
+| ripple | 0 edges | 0 | 0 | 0 | 0 |
+| ripple_mismatch | 0 edges, 10 samples at tt | 0 in every sample | | | |
+| rx_current | 400 uA at most, tt | 248 uA | | | |
+| loop_stability | 45 deg least | 129 deg | 129 deg | 128 deg | 123 deg |
+| startup | 1000 ns at most | 55 ns | 214 ns | 114 ns | 6 ns |
+| link_section8 (own) | 0 bit errors | 0 | 32 (open) | 32 (open) | 0 |
+| frontend_gain (own) | 2.5 least | 2.56 | 2.31 (open) | 2.58 | 2.43 (open) |
+| link_40m (stretch) | 0 bit errors, tt | 0 | | | |
+| link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 32 |
+| ber | log10 BER below -9 | model not built | | | |
+| model_agreement | 25% at most, tt | transistors alone: 22.8 mV least error-free amplitude | | | |
+| decoder rows | logic | not built yet | | | |
 
-The figures at the other corners, and what is still open, are in the last whole `signoff run`
-(see [Sign-off](#sign-off)) and in `signoff/pending`.
+The pin saw 73.6 mV pulses in `link` at tt (58.1 mV at ss_hot, the weakest corner), 148 mV
+droops with 0.74 mV/ns edges, and 5.0 mV of ripple. In the ten mismatch samples the main
+inverter sits 7.2 mV (one sigma) from the replica, about 2.8 mV referred to the pin through the
+front-end gain; that is above the plan's offset budget, and is the next work on the front end.
+
+### Bench run times
+
+From the same run, on 8 cores, eight ngspice runs at a time (wall time of one run; the whole
+spec check took 23 minutes, `.ci/run` 23 minutes in all).
+
+| bench | one run | runs |
+|---|---|---|
+| link | 6.5 to 7 min | 4 corners |
+| link8 | 8.5 to 10 min | 4 corners |
+| link40 | 4 min | tt |
+| link30 | 6 to 6.5 min | 4 corners (two short calibration runs and one burst each) |
+| sensitivity | 16 min | tt (two calibration runs and five bursts) |
+| delay | 1.3 to 1.4 min | 4 corners |
+| droop | 1.1 min | 4 corners |
+| ripple | 1.4 to 1.8 min | 4 corners and 10 mismatch samples |
+| startup | 1 min | 4 corners |
+| current, frontend, loop | under 10 s | |
 
 ## Setting up and running
 
@@ -79,18 +102,20 @@ corners and limits.
 | block | subcircuit | ports | current at tt |
 |---|---|---|---|
 | transmitter | `soplar_tx` | `tx_in sink vdd vss` | 0.74 mA at 20 Mb/s on random data, leakage at idle |
-| level shifter | `soplar_ls` | `out vdd vss` | about 40 uA |
-| bias mirrors | `soplar_bias` | `ibias nb_ext nb_st pb_ext vdd vss` | 10 uA reference, 10 uA leg |
-| extractor | `soplar_ext` | `in nbias pbias outp outn vdd vss` | about 140 uA |
-| Schmitt trigger | `soplar_st` | `inp inn nbias out vdd vss` | about 37 uA |
+| level shifter | `soplar_ls` | `out vdd vss` | |
+| bias mirrors | `soplar_bias` | `ibias nb_ext nb_st pb_ext vdd vss` | 10 uA reference in |
+| extractor | `soplar_ext` | `in nbias pbias outp outn vdd vss` | |
+| Schmitt trigger | `soplar_st` | `inp inn nbias out vdd vss` | 37 uA |
 | core | `soplar_core` | `in nb_ext pb_ext nb_st out vdd vss` | |
 | receiver | `soplar_rx` | `ibias rx_out vdd vss` | 248 uA in all |
 | node | `soplar` | `tx_in sink rx_out ibias vdd vss` | |
 | decoder | `soplar_dec` | `clk rst_n pulse data valid locked miss` | not simulated (d_cosim) |
 
-The transmitter figures come from its block bench (`benches/blk_tx.sp`: 2.90 to 2.97 ns pulses,
-8.2 mA flat sink current, 68 mV at the near pin), the Schmitt trigger's from `benches/blk_st.sp`
-(UTP 126 mV, LTP 75 mV differential, 1.34 ns for a 300 mV pulse), both at tt on the schematic.
+The transmitter figures come from its block bench (`signoff sim signoff/soplar.toml blk_tx
+--corner tt`: 2.90 to 2.97 ns pulses, 8.2 mA flat sink current, 68 mV at the near pin), the
+Schmitt trigger's from `signoff sim signoff/soplar.toml blk_st --corner tt` (UTP 126 mV, LTP
+75 mV differential, 1.34 ns for a 300 mV pulse), both on the schematic on 2026-12-23. The
+current column comes from the same block benches and from `current` at tt.
 
 ## Project tree
 
