@@ -62,6 +62,8 @@ def crossings(time, signal, level, direction):
 def value_at(time, signal, when):
     for index in range(1, len(time)):
         if time[index] >= when:
+            if time[index] == time[index - 1]:
+                return signal[index]
             share = (when - time[index - 1]) / (time[index] - time[index - 1])
             return signal[index - 1] + share * (signal[index] - signal[index - 1])
     raise WaveformError(f"no sample at {when * 1e9:.1f} ns: the waveform ends at {time[-1] * 1e9:.1f} ns")
@@ -74,9 +76,10 @@ def decoded_bits(time, data, valid, threshold):
 
 def count_errors(wave, expected, start, end, threshold):
     """Wrong bits, missing or extra bits, and every miss flag within the frame."""
+    if wave["time"][0] > start or wave["time"][-1] < end:
+        raise WaveformError(f"the waveform ({wave['time'][0] * 1e9:.1f} to {wave['time'][-1] * 1e9:.1f} ns) "
+                            f"does not cover the frame ({start * 1e9:.1f} to {end * 1e9:.1f} ns)")
     inside = [index for index, when in enumerate(wave["time"]) if start <= when <= end]
-    if not inside:
-        raise WaveformError("the waveform does not cover the frame")
     window = {name: [column[index] for index in inside] for name, column in wave.items()}
     bits = decoded_bits(window["time"], window["data"], window["valid"], threshold)
     wrong = sum(got != want for got, want in zip(bits, expected))

@@ -60,10 +60,15 @@ def test_planted_flips_are_counted():
 
 
 def test_missing_bits_and_miss_flags_are_counted():
-    found = measure.count_errors(decoder_wave(BITS[:30], misses=(1.7e-6,)), BITS, 0, 2.1e-6, VDD / 2)
+    found = measure.count_errors(decoder_wave(BITS, misses=(1.7e-6,), skip=(30, 31)), BITS, 0, 1.9e-6, VDD / 2)
     assert found["missing_bits"] == 2
     assert found["miss_flags"] == 1
     assert found["errors"] == 3
+
+
+def test_frame_cut_short_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.count_errors(decoder_wave(BITS[:20]), BITS, 0, 2.0e-6, VDD / 2)
 
 
 def test_miss_flag_after_the_frame_is_not_counted():
