@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and fix. Figures come from schematic runs at the
-typical corner unless a note says otherwise.
+Failures met while designing, with their cause and fix. Figures come from the schematic, from
+``signoff sim signoff/soplar.toml BENCH --corner tt`` or from the block's own bench at tt, unless a
+note names the whole ``signoff run`` of 2026-12-23.
 
 Extractor
 ---------

@@ -5,6 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases through it by reading and arithmetic. The findings that held are kept below with the fix
 and the run that covers each. "Covered" names a run that exists in the project now; "later"
 names the work that will cover it, and the matching row stays in ``signoff/pending`` until then.
+Figures quoted here come from the schematic, in the whole ``signoff run signoff/soplar.toml`` that
+``.ci/run`` made on 2026-12-23.
 
 Findings of the first review
 ----------------------------
