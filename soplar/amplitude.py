@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from soplar import measure, stimulus
+from soplar import measure
 
 ROOT = Path.cwd()
 
@@ -115,11 +115,7 @@ def link_at(env, attenuator, target, tag, tolerance=None, tries=3):
             break
     else:
         raise RunError(f"no burst came within {tolerance * 1e3:.1f} mV of {target * 1e3:.1f} mV in {tries} runs")
-    wave = measure.read_waveform(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", ["data", "valid", "miss", "locked"])
-    frame = stimulus.frame_bits()
-    end = stimulus.frame_end(frame, stimulus.bit_period(20)) + stimulus.FRAME_TAIL_S
-    errors = measure.count_errors(wave, frame[len(stimulus.PREAMBLE):], stimulus.FRAME_START_S, end,
-                                  float(env["SIGNOFF_VDD"]) / 2)
+    errors = measure.frame_errors(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", 20, float(env["SIGNOFF_VDD"]) / 2)
     return depth, errors["errors"]
 
 

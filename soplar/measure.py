@@ -149,12 +149,16 @@ def run_folder():
     return Path(value)
 
 
-def link_figures(rate):
-    wave = read_waveform(run_folder() / f"link{rate}.dat", ["data", "valid", "miss", "locked"])
+def frame_errors(path, rate, threshold):
+    """Errors of the bench frame decoded in a link run's waveform file."""
+    wave = read_waveform(path, ["data", "valid", "miss", "locked"])
     frame = stimulus.frame_bits()
-    start = stimulus.FRAME_START_S
     end = stimulus.frame_end(frame, stimulus.bit_period(rate)) + stimulus.FRAME_TAIL_S
-    return count_errors(wave, frame[len(stimulus.PREAMBLE):], start, end, vdd_level() / 2)
+    return count_errors(wave, frame[len(stimulus.PREAMBLE):], stimulus.FRAME_START_S, end, threshold)
+
+
+def link_figures(rate):
+    return frame_errors(run_folder() / f"link{rate}.dat", rate, vdd_level() / 2)
 
 
 def disturbance_figures(name):
