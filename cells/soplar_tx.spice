@@ -72,11 +72,12 @@ xm_drv3_n gate drv_2 vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u
 xm_drv3_p gate drv_2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * current sink
-* 80 um keeps the on-resistance near 12 ohm at tt, small beside the 110 ohm rppd
+* 80 um keeps the on-resistance near 12 ohm at tt, small beside the 170 ohm rppd
 xm_sink drain gate vss vss sg13_lv_nmos w=80u l=0.13u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u
-* 110 ohm sets 8.2 mA at tt and, by estimate, 6.5 mA at ss, 1.08 V, 85 C
+* 170 ohm sets 5.1 mA at ss, 1.08 V, 85 C, the weakest corner, for 40 to 44 mV at the
+* near-end pin; tt gives 6.4 mA and ff, 1.32 V, 85 C 7.7 mA
 * 20 um wide for the 9 mA peak
-xr_sink sink drain vss rppd w=20u l=8.2u
+xr_sink sink drain vss rppd w=20u l=12.6u
 
 * wire loads
 xc_wire_tx_a tx_a vss cparasitic c=3f
