@@ -27,7 +27,7 @@ xb14 b14 b16 marker at={t0+13.5*tb}
 xb16 b16 b17 marker at={t0+15.5*tb}
 xb17 b17 b18 marker at={t0+16.5*tb}
 xb18 b18 b20 marker at={t0+17.5*tb}
-xb20 b20 e22 marker at={t0+19.5*tb}
+xb20 b20 b24 marker at={t0+19.5*tb}
 xb24 b24 b27 marker at={t0+23.5*tb}
 xb27 b27 b28 marker at={t0+26.5*tb}
 xb28 b28 b30 marker at={t0+27.5*tb}
@@ -36,10 +36,19 @@ xb31 b31 b32 marker at={t0+30.5*tb}
 xb32 b32 b37 marker at={t0+31.5*tb}
 xb37 b37 b39 marker at={t0+36.5*tb}
 xb39 b39 idle marker at={t0+38.5*tb}
-xidle idle 0 marker at={t0+39.5*tb}
+xidle idle r01 marker at={t0+39.5*tb}
 
-* reflection 11 ns after the mid-bit pulse of bit 22, inside the blanking window
-xecho e22 b24 marker at={t0+22*tb+11n}
+* reflections 11 to 18.5 ns behind real pulses, in the preamble and the payload
+xr01 r01 r04 marker at={t0+1*tb+12n}
+xr04 r04 r07 marker at={t0+4*tb+15n}
+xr07 r07 r10 marker at={t0+6.5*tb+18.5n}
+xr10 r10 r14 marker at={t0+10*tb+12n}
+xr14 r14 r18 marker at={t0+13.5*tb+12n}
+xr18 r18 r22 marker at={t0+17.5*tb+15n}
+xr22 r22 r27 marker at={t0+22*tb+11n}
+xr27 r27 r30 marker at={t0+27*tb+18.5n}
+xr30 r30 r33 marker at={t0+30*tb+15n}
+xr33 r33 0 marker at={t0+33*tb+18.5n}
 
 * decoder
 abits [clk rst_n pulse] [clk_d rst_d pulse_d] tobit

@@ -10,17 +10,19 @@ module soplar_dec #(
   output logic miss
 );
 
-  // interval windows in timing units (clock cycles, or half cycles at RATE = 40)
-  localparam int STEP       = (RATE == 40) ? 2 : 1;
-  localparam int BLANK_MAX  = 2;
-  localparam int HALF_MIN   = 3;
-  localparam int HALF_MAX   = 5;
-  localparam int FULL_MIN   = 7;
-  localparam int FULL_MAX   = 9;
-  localparam int MID_MAX    = 9;
+  // interval windows in half clock periods
+  // each end of an interval lands on the next clock edge of either sense, so an interval of
+  // t units measures floor(t) or ceil(t). at RATE = 20 a real half bit (7.6 to 8.4 units with
+  // 1% rate error and 0.5 ns jitter at each end) measures 7 to 9 and a bit (15.5 to 16.5)
+  // measures 15 to 17, while a reflection 6 units (18.75 ns) or less behind measures 6 at most.
+  // at RATE = 40 the half bit is 4 units and the bit 8, too close to tell a reflection apart
+  localparam int HALF_MIN   = (RATE == 40) ? 3 : 7;
+  localparam int HALF_MAX   = (RATE == 40) ? 5 : 9;
+  localparam int FULL_MIN   = (RATE == 40) ? 7 : 15;
+  localparam int FULL_MAX   = (RATE == 40) ? 9 : 17;
   localparam int FRAME_BITS = 32;
 
-  localparam logic [3:0] SATURATE = 4'd15;
+  localparam logic [4:0] SATURATE = 5'd31;
 
   if (RATE != 20 && RATE != 40) begin : g_rate_check
     $error("soplar_dec: RATE must be 20 or 40");
@@ -31,6 +33,8 @@ module soplar_dec #(
     PREAMBLE,
     PAYLOAD
   } state_t;
+
+  state_t state, state_next;
 
   // pulse capture
   // the toggle flop is clocked by the receiver output and cleared only by rst_n,
@@ -44,60 +48,69 @@ module soplar_dec #(
 
   // synchroniser
   logic [2:0] rise_sync;
-  logic       strobe;
-  logic       early;
+  logic [1:0] fall_sync;
+  logic       fall_retimed;
+  logic       early_hit;
+  logic       late_hit;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rise_sync <= '0;
     else        rise_sync <= {rise_sync[1:0], capture};
   end
 
-  generate
-    if (RATE == 40) begin : g_dual_edge
-      logic [1:0] fall_sync;
-      logic       fall_retimed;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) fall_sync <= '0;
+    else        fall_sync <= {fall_sync[0], capture};
+  end
 
-      always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) fall_sync <= '0;
-        else        fall_sync <= {fall_sync[0], capture};
-      end
+  // fall_retimed holds the sample taken half a cycle after rise_sync[2] and
+  // half a cycle before rise_sync[1], over a half-period path
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) fall_retimed <= 1'b0;
+    else        fall_retimed <= fall_sync[1];
+  end
 
-      // fall_retimed holds the sample taken half a cycle after rise_sync[2] and
-      // half a cycle before rise_sync[1], over a half-period path
-      always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) fall_retimed <= 1'b0;
-        else        fall_retimed <= fall_sync[1];
-      end
-
-      assign early  = rise_sync[2] ^ fall_retimed;
-      assign strobe = early | (fall_retimed ^ rise_sync[1]);
-    end else begin : g_single_edge
-      assign early  = 1'b0;
-      assign strobe = rise_sync[2] ^ rise_sync[1];
-    end
-  endgenerate
+  assign early_hit = rise_sync[2] ^ fall_retimed;
+  assign late_hit  = fall_retimed ^ rise_sync[1];
 
   // interval timing
-  logic [3:0] elapsed;
-  logic [3:0] elapsed_mid;
-  logic [3:0] interval;
-  logic [3:0] interval_mid;
-  logic [3:0] restart;
+  logic [4:0] elapsed;
+  logic [4:0] elapsed_mid;
+  logic [4:0] interval;
+  logic [4:0] interval_mid;
+  logic [4:0] restart;
+  logic       take_early;
+  logic       take_late;
+  logic       early;
   logic       accept;
   logic       half;
   logic       full;
   logic       mid_event;
 
-  assign interval     = elapsed - {3'b000, early};
-  assign interval_mid = elapsed_mid - {3'b000, early};
-  assign restart      = 4'(STEP) + {3'b000, early};
+  function automatic logic admissible(input logic [4:0] span, input logic hunting);
+    logic in_half;
+    logic in_full;
+    in_half = (span >= 5'(HALF_MIN)) && (span <= 5'(HALF_MAX));
+    in_full = (span >= 5'(FULL_MIN)) && (span <= 5'(FULL_MAX));
+    admissible = in_half || in_full || (hunting && span > 5'(FULL_MAX));
+  endfunction
 
-  assign accept = strobe && (interval > 4'(BLANK_MAX));
-  assign half   = (interval >= 4'(HALF_MIN)) && (interval <= 4'(HALF_MAX));
-  assign full   = (interval >= 4'(FULL_MIN)) && (interval <= 4'(FULL_MAX));
+  // a reflection and the next real pulse can fall in the two halves of one cycle, 5 ns
+  // apart at worst, so each half is judged on its own and the earlier one taken first
+  assign take_early = early_hit && admissible(elapsed - 5'd1, state == HUNT);
+  assign take_late  = late_hit && !take_early && admissible(elapsed, state == HUNT);
+  assign accept     = take_early || take_late;
+  assign early      = take_early;
 
-  function automatic logic [3:0] advance(input logic [3:0] count);
-    return (count > SATURATE - 4'(STEP)) ? SATURATE : count + 4'(STEP);
+  assign interval     = elapsed - {4'b0000, early};
+  assign interval_mid = elapsed_mid - {4'b0000, early};
+  assign restart      = 5'd2 + {4'b0000, early};
+
+  assign half = (interval >= 5'(HALF_MIN)) && (interval <= 5'(HALF_MAX));
+  assign full = (interval >= 5'(FULL_MIN)) && (interval <= 5'(FULL_MAX));
+
+  function automatic logic [4:0] advance(input logic [4:0] count);
+    advance = (count > SATURATE - 5'd2) ? SATURATE : count + 5'd2;
   endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -111,7 +124,6 @@ module soplar_dec #(
   end
 
   // frame state
-  state_t     state, state_next;
   logic [1:0] full_count, full_count_next;
   logic       boundary, boundary_next;
   logic       last_bit, last_bit_next;
@@ -148,9 +160,9 @@ module soplar_dec #(
       end
 
       PREAMBLE, PAYLOAD: begin
-        // a cycle without a pulse at elapsed_mid >= MID_MAX leaves no slot inside
+        // a cycle without a pulse at elapsed_mid >= FULL_MAX leaves no slot inside
         // the window, so the loss is flagged without waiting for the next cycle
-        if (accept ? (interval_mid > 4'(MID_MAX)) : (elapsed_mid >= 4'(MID_MAX))) begin
+        if (accept ? (interval_mid > 5'(FULL_MAX)) : (elapsed_mid >= 5'(FULL_MAX))) begin
           lost       = 1'b1;
           state_next = HUNT;
         end else if (accept) begin
@@ -170,8 +182,6 @@ module soplar_dec #(
               last_bit_next  = 1'b1;
               bit_count_next = '0;
             end
-          end else begin
-            state_next = HUNT;
           end
         end
 
