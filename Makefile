@@ -39,7 +39,7 @@ VENV := build/venv
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest klayout
 
 test: build $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
