@@ -6,7 +6,7 @@ soplar_tx block testbench
 * supply pair
 vsupply supply 0 {vdd}
 rsupply supply s0 10
-xline s0 s8 s10 soplar_ladder
+xline s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 soplar_ladder
 xterm_near s0 soplar_term
 xterm_far s10 soplar_term
 

@@ -1,6 +1,6 @@
 * shared supply pair of the electrode cap: ten sections of 25 nH, 0.05 ohm and 10 pF
-* (50 ohm, 0.5 ns each), with the node taps that the benches probe
-.subckt soplar_ladder s0 s8 s10
+* (50 ohm, 0.5 ns each), with every node tap brought out
+.subckt soplar_ladder s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10
 l1 s0 a1 25n
 r1 a1 s1 0.05
 c1 s1 0 10p

@@ -1,33 +1,16 @@
 SOPLAR link: far-end node to near-end node, preamble and 32 PRBS7 bits at 20 Mb/s
-.include cells/soplar_core.spice
-.include cells/soplar_rx.spice
-.include cells/soplar.spice
-.include benches/ladder.spice
-.include benches/channel.spice
-.include benches/decoder.spice
 .include build/stim/link20.spice
 .model dec d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/soplar_dec.vvp"] delay=1e-12
-
-vsup src_set 0 dc {vdd}
 xdec rx_buf data valid locked miss soplar_bench_dec
 
 .control
-save v(src) v(pin) v(data) v(valid) v(miss) v(locked) v(xnear.xrx.xcore.xext.tail) @n.xnear.xrx.xcore.xext.xmt1.nsg13_lv_nmos[vdss] v(xnear.xrx.xcore.xst.tail) @n.xnear.xrx.xcore.xst.xt1.nsg13_lv_nmos[vdss]
-tran 50p 2400n 0 50p
-meas tran pin_idle_v avg v(pin) from=150n to=200n
-meas tran pin_dip_v min v(pin) from=200n to=2200n
-let pulse_mv = (pin_idle_v - pin_dip_v) * 1000
-let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xnear.xrx.xcore.xext.xmt1.nsg13_lv_nmos[vdss]
-let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xnear.xrx.xcore.xst.xt1.nsg13_lv_nmos[vdss]
-meas tran ext_tail_margin_v min ext_margin from=200n to=2200n
-meas tran st_tail_margin_v min st_margin from=200n to=2200n
-print pulse_mv
-set wr_singlescale
-set wr_vecnames
-let data = v(data)
-let valid = v(valid)
-let miss = v(miss)
-let locked = v(locked)
-wrdata link20.dat data valid miss locked
+set rxpin = pin
+set ext_tail = xnear.xrx.xcore.xext.tail
+set st_tail = xnear.xrx.xcore.xst.tail
+set unit_vdss = @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+set stop = 2400n
+set frame_end = 2200n
+set waveform = link20.dat
 .endc
+.include benches/link.spice
 .end

@@ -7,5 +7,5 @@ chold hold 0 1
 * 10 ohm source and the terminated ladder
 rsup src pin 10
 xtermn pin soplar_term
-xline pin sec8 far soplar_ladder
+xline pin sec1 sec2 sec3 sec4 sec5 sec6 sec7 sec8 sec9 far soplar_ladder
 xtermf far soplar_term

@@ -2,15 +2,11 @@
 error-free amplitude on 32-bit bursts."""
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from soplar import measure
-
-ROOT = Path.cwd()
+from soplar.spice import ROOT, RunError, environment, preamble, printed, simulate
 
 CALIBRATION_OHM = (1e-3, 200.0)
 
@@ -19,30 +15,13 @@ BRACKET_V = 4e-3
 RESOLUTION_V = 1e-3
 WIDENINGS = 4
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
-
-
-class RunError(Exception):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise RunError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
 
 def deck(env, ratt, decode, stop_s, data_name):
     includes = ["cells/soplar_core.spice", "cells/soplar_rx.spice", "benches/ladder.spice",
                 "benches/burst.spice", "build/stim/link20.spice"]
-    lines = [f"* amplitude run, ratt {ratt:.3f} ohm",
-             f'.include "{env["SIGNOFF_HEADER"]}"',
-             f'.include "{env["SIGNOFF_NETLIST"]}"',
-             *(f'.include "{ROOT / name}"' for name in includes),
-             f".param ratt={ratt:.4f}",
-             "vsup src_set 0 dc {vdd}"]
+    lines = preamble(env, f"amplitude run, ratt {ratt:.3f} ohm", includes)
+    lines += [f".param ratt={ratt:.4f}",
+              "vsup src_set 0 dc {vdd}"]
     if decode:
         lines += [f'.include "{ROOT / "benches/decoder.spice"}"',
                   f'.model dec d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/soplar_dec.vvp"}"] delay=1e-12',
@@ -62,20 +41,8 @@ def deck(env, ratt, decode, stop_s, data_name):
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, text, name):
-    folder = Path(env["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if ERROR_LINE.search(line) and "measure" not in line.lower()]
-    if done.returncode or bad:
-        raise RunError(f"ngspice failed in {path.name}: {bad[:2] or done.returncode}")
-    found = re.findall(r"^depth_v\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise RunError(f"{path.name}: no pin depth was printed")
-    return float(found[-1])
+def pin_depth(env, text, name):
+    return printed(simulate(env, text, name), "depth_v", name)
 
 
 class Attenuator:
@@ -84,7 +51,7 @@ class Attenuator:
     which overlapping pulses make a little deeper than a lone pulse, steers the next one."""
 
     def __init__(self, env):
-        points = [(ratt, simulate(env, deck(env, ratt, False, 320e-9, None), f"cal_{index}"))
+        points = [(ratt, pin_depth(env, deck(env, ratt, False, 320e-9, None), f"cal_{index}"))
                   for index, ratt in enumerate(CALIBRATION_OHM)]
         (ratt_a, depth_a), (ratt_b, depth_b) = points
         if abs(depth_a - depth_b) < 1e-6:
@@ -109,7 +76,7 @@ def link_at(env, attenuator, target, tag, tolerance=None, tries=3):
     for attempt in range(tries if tolerance else 1):
         ratt = attenuator.resistance(target)
         name = f"burst_{tag}_{attempt}"
-        depth = simulate(env, deck(env, ratt, True, 2400e-9, f"{name}.dat"), name)
+        depth = pin_depth(env, deck(env, ratt, True, 2400e-9, f"{name}.dat"), name)
         attenuator.record(ratt, depth)
         if tolerance is None or abs(depth - target) <= tolerance:
             break

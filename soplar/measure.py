@@ -129,6 +129,25 @@ def pulse_delays(time, pin, output, pulses, span, threshold):
     return delays
 
 
+def reflection_pulses(time, output, edges, catch, threshold):
+    """For each transmitted edge, whether the output rises within the catch time, and how long
+    after the edge the output last falls before the next edge's rise (the receiver must be low
+    and re-armed by then)."""
+    rises = crossings(time, output, threshold, +1)
+    falls = crossings(time, output, threshold, -1)
+    caught = [next((rise for rise in rises if edge <= rise <= edge + catch), None) for edge in edges]
+    missed = sum(rise is None for rise in caught)
+    releases = []
+    for edge, following in zip(edges, caught[1:]):
+        if following is None:
+            continue
+        before = [fall for fall in falls if edge < fall < following]
+        if not before:
+            raise WaveformError(f"the output does not fall between the pulses at {edge * 1e9:.1f} ns and after")
+        releases.append(before[-1] - edge)
+    return missed, releases
+
+
 def worst(values):
     if not values:
         raise WaveformError("no values to pick the worst from")
@@ -196,6 +215,13 @@ def startup_figures():
     return {"settle_ns": settle * 1e9}
 
 
+def reflection_figures():
+    wave = read_waveform(run_folder() / "reflection.dat", ["rx_out"])
+    missed, releases = reflection_pulses(wave["time"], wave["rx_out"], stimulus.REFLECTION_EDGES,
+                                         stimulus.REFLECTION_CATCH_S, vdd_level() / 2)
+    return {"missed_pulses": missed, "release_ns": worst(releases) * 1e9 if releases else 0.0}
+
+
 def delay_figures():
     wave = read_waveform(run_folder() / "delay.dat", ["pin", "rx_out"])
     delays = pulse_delays(wave["time"], wave["pin"], wave["rx_out"], stimulus.DELAY_PULSES,
@@ -213,7 +239,7 @@ def show_frame(path, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["link20", "link40", "droop", "ripple", "startup", "delay", "frame"])
+    parser.add_argument("bench", choices=["link20", "link40", "droop", "ripple", "startup", "delay", "reflection", "frame"])
     parser.add_argument("file", nargs="?", type=Path, help="waveform of a link run (frame only)")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
@@ -227,6 +253,8 @@ def main(argv=None):
             figures = link_figures(int(args.bench[4:]))
         elif args.bench == "delay":
             figures = delay_figures()
+        elif args.bench == "reflection":
+            figures = reflection_figures()
         elif args.bench == "startup":
             figures = startup_figures()
         else:

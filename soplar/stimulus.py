@@ -36,6 +36,11 @@ DISTURBANCES = {
 
 DELAY_PULSES = (300e-9, 400e-9, 500e-9, 600e-9)
 
+# half-bit and bit spacings at 20 Mb/s, heard at the far end beside the transmitter, where the dip
+# and its reflection from the source end are largest
+REFLECTION_EDGES = (300e-9, 325e-9, 350e-9, 400e-9, 450e-9, 475e-9)
+REFLECTION_CATCH_S = 8e-9
+
 # bench channel seen from the receiver pin, for the droop pre-compensation
 SOURCE_OHM = 10.0
 TERM_OHM = 50.0
@@ -171,6 +176,7 @@ def main(argv=None):
     for name, timing in DISTURBANCES.items():
         write_edges(args.folder, f"{name}_tx", timing["markers"], f"marker edges of the {name} bench")
     write_edges(args.folder, "delay_tx", DELAY_PULSES, "edges of the delay bench")
+    write_edges(args.folder, "reflection_tx", REFLECTION_EDGES, "edges of the reflection bench")
 
 if __name__ == "__main__":
     main()

@@ -188,3 +188,41 @@ def test_post_script_fails_without_its_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert measure.main(["link20"]) == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+EDGES = (100e-9, 125e-9, 150e-9)
+
+
+def reflection_output(pulses):
+    """Output pulses given as (rise, fall) pairs, 100 ps edges."""
+    events = []
+    for rise, fall in pulses:
+        events += [(rise, VDD), (fall, 0.0)]
+    return ramp_trace(sorted(events), 200e-9)
+
+
+def test_reflection_release_known_to_the_picosecond():
+    time, out = reflection_output([(101e-9, 105e-9), (114e-9, 121.3e-9), (126e-9, 130e-9), (151e-9, 155e-9)])
+    missed, releases = measure.reflection_pulses(time, out, EDGES, 8e-9, VDD / 2)
+    assert missed == 0
+    assert measure.worst(releases) == pytest.approx(21.35e-9, abs=1e-12)
+
+
+def test_reflection_merged_with_the_next_pulse_is_missed():
+    time, out = reflection_output([(101e-9, 105e-9), (114e-9, 131e-9), (151e-9, 155e-9)])
+    missed, _ = measure.reflection_pulses(time, out, EDGES, 8e-9, VDD / 2)
+    assert missed == 1
+
+
+@pytest.mark.parametrize("releases", [(18e-9, 5e-9), (5e-9, 18e-9)])
+def test_reflection_worst_release_in_both_orders(releases):
+    first, second = releases
+    time, out = reflection_output([(101e-9, 100e-9 + first), (126e-9, 125e-9 + second), (151e-9, 155e-9)])
+    _, found = measure.reflection_pulses(time, out, EDGES, 8e-9, VDD / 2)
+    assert measure.worst(found) == pytest.approx(18.05e-9, abs=1e-12)
+
+
+def test_reflection_output_stuck_high_fails():
+    time, out = reflection_output([(101e-9, 190e-9)])
+    missed, _ = measure.reflection_pulses(time, out, EDGES, 8e-9, VDD / 2)
+    assert missed == 2
