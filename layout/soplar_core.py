@@ -1,0 +1,513 @@
+import math
+import os
+import re
+from collections import Counter
+
+import pya
+
+OUT = "build/layout"
+LIBRARY = "SG13_dev"
+KIT = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
+LABEL = 25
+
+WIRE = 0.3
+PITCH = 0.6
+STUB = 0.26
+GAP = 0.6
+SPACE = 0.18
+RAIL = 1.0
+RAIL_SLOT = 2.4
+GATE_MARGIN = 0.8
+DRAIN_MARGIN = 0.5
+
+
+# netlists
+
+def microns(text):
+    number, unit = re.fullmatch(r"([-+.\deE]+)([a-zA-Z]*)", text).groups()
+    return float(number) * {"": 1e6, "m": 1e3, "u": 1, "n": 1e-3, "p": 1e-6}[unit[:1].lower()]
+
+
+def read_netlists(*paths):
+    parts = {}
+    for path in paths:
+        part = None
+        for line in open(path).read().replace("\n+", " ").splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                part = parts[words[1]] = {"ports": words[2:], "elements": []}
+            elif words[0].lower() == ".ends":
+                part = None
+            elif part is not None:
+                nodes = [word for word in words[1:] if "=" not in word]
+                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                part["elements"].append((words[0], nodes[:-1], nodes[-1], values))
+    return parts
+
+
+def flatten(parts, top):
+    devices = {}
+
+    def walk(name, nets, prefix):
+        local = dict(zip(parts[name]["ports"], nets))
+        for instance, nodes, model, values in parts[name]["elements"]:
+            mapped = [local.get(node, prefix + node) for node in nodes]
+            if model in parts:
+                walk(model, mapped, f"{prefix}{instance}/")
+            elif model in KIT:
+                devices[prefix + instance] = {
+                    "kind": KIT[model], "nets": mapped, "w": microns(values["w"]), "l": microns(values["l"]),
+                    "ng": int(values.get("ng", 1)),
+                }
+
+    walk(top, parts[top]["ports"], "")
+    return devices
+
+
+# drawing helpers
+
+PCELLS = {}
+
+
+def pcell(layout, name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        PCELLS[key] = layout.create_cell(name, LIBRARY, params)
+    return PCELLS[key]
+
+
+def size(value):
+    return f"{value:.4g}u"
+
+
+class Sheet:
+    def __init__(self, layout, name):
+        self.layout, self.cell = layout, layout.create_cell(name)
+        self.stubs, self.straps, self.drops, self.labels = [], {}, {}, {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+
+    def wire(self, layer, x1, y1, x2, y2, width=WIRE):
+        half = width / 2
+        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def via(self, x, y, lower, upper):
+        first, last = METALS.index(lower), METALS.index(upper)
+        for index in range(first, last):
+            cut = 0.42 if CUTS[index] == "topvia1" else 0.19
+            self.box(CUTS[index], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+            if index > first:
+                self.box(METALS[index], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, metal, text, x, y):
+        self.cell.shapes(self.layout.layer(LAYERS[metal][0], LABEL)).insert(pya.DText(text, x, y))
+        self.labels[text] = (metal, x, y)
+
+    def place(self, name, params, x, y, mirror=False):
+        cell = pcell(self.layout, name, params)
+        turn = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, pya.DVector(x, y))))
+        return cell
+
+    def stub(self, net, x, y1, y2):
+        self.wire("m1", x, y1, x, y2, STUB)
+        self.stubs.append((net, pya.DBox(x - STUB / 2, min(y1, y2) - STUB / 2, x + STUB / 2, max(y1, y2) + STUB / 2)))
+
+    def drop(self, net, y, metal):
+        self.drops.setdefault(net, []).append((y, metal))
+
+    def check(self):
+        for n, (net, box) in enumerate(self.stubs):
+            for other, near in self.stubs[n + 1:]:
+                if net != other and box.enlarged(SPACE, SPACE).overlaps(near):
+                    raise ValueError(f"{self.cell.name}: {net} and {other} collide near {box.center()}")
+
+
+def extent(cell, layer):
+    return cell.dbbox_per_layer(cell.layout().layer(*LAYERS[layer]))
+
+
+def shapes(cell, layer, at):
+    return sorted((shape.dbbox().moved(at) for shape in cell.each_shape(cell.layout().layer(*LAYERS[layer]))),
+                  key=lambda box: (box.bottom, box.left))
+
+
+# transistor rows
+
+def fingers(devices, token, shares):
+    """The fingers of one plan token: '~name' is a dummy of its size, 'name-' starts with its drain on the left.
+
+    A device named in shares places of the plan gets ng / shares fingers here, turning at each finger."""
+    name = token.strip("~-")
+    device, places = devices[name], shares[name] or 1
+    count = 1 if token.startswith("~") else device["ng"] // places
+    if count * places != device["ng"] and not token.startswith("~"):
+        raise ValueError(f"{name}: ng={device['ng']} does not split over its {places} places in the plan")
+    drain, gate, source = device["nets"][:3]
+    if token.startswith("~"):
+        drain = gate = source = "vss" if device["kind"] == "nmos" else "vdd"
+    width = device["w"] / device["ng"]
+    params = {"w": size(width), "l": size(device["l"]), "ng": 1}
+    found = []
+    for n in range(count):
+        left, right = (drain, source) if token.endswith("-") != bool(n % 2) else (source, drain)
+        found.append({"kind": device["kind"], "params": params, "left": left, "gate": gate, "right": right, "w": width})
+    return found
+
+
+def row(sheet, devices, groups, shares, edge, face, pitch=None):
+    """Fingers from x = 0 with their gate ends on y = edge and gates toward face (+1 up, -1 down).
+
+    Neighbours in a group share a diffusion column where net and width agree; a pitch centres the groups on it."""
+    terminals, actives, x = [], [], 0.0
+    for number, group in enumerate(groups):
+        found = [one for token in group for one in fingers(devices, token, shares)]
+        widths = [extent(pcell(sheet.layout, one["kind"], one["params"]), "activ").width() for one in found]
+        joined = [n > 0 and (found[n - 1]["right"], found[n - 1]["w"]) == (one["left"], one["w"])
+                  for n, one in enumerate(found)]
+        if pitch:
+            span = sum(widths) - sum(0.3 if shared else -GAP for shared in joined[1:])
+            x = (number + 0.5) * pitch - span / 2
+        for n, (one, width) in enumerate(zip(found, widths)):
+            if n:
+                x += -0.3 if joined[n] else GAP
+            cell = sheet.place(one["kind"], one["params"], x, edge, mirror=face > 0)
+            poly = extent(cell, "poly")
+            centre, length, w = x + poly.center().x, poly.width(), one["w"]
+
+            def at(depth):
+                return edge - face * depth
+
+            # gate contact beyond the gate end
+            pad = max(length, 0.3)
+            sheet.box("poly", centre - length / 2, at(0), centre + length / 2, at(-0.3))
+            sheet.box("poly", centre - pad / 2, at(-0.22), centre + pad / 2, at(-0.52))
+            sheet.box("cont", centre - 0.08, at(-0.29), centre + 0.08, at(-0.45))
+            terminals.append((one["gate"], centre, at(-0.37), face))
+            terminals.append((one["left"], x + 0.15, at(w - 0.13), -face))
+            terminals.append((one["right"], x + width - 0.15, at(w - 0.13), -face))
+            actives.append((one["kind"], pya.DBox(x, min(at(0), at(w)), x + width, max(at(0), at(w)))))
+            x += width
+        x += GAP
+    return terminals, actives
+
+
+def channel(y, items, below, above):
+    """Tracks from y upward: a net name is an M2 track, '=net' a tap rail, '' a spare track."""
+    tracks, y = [], y + below
+    for item in items:
+        if not item:
+            y += PITCH
+            continue
+        slot = RAIL_SLOT if item.startswith("=") else PITCH
+        tracks.append({"net": item.lstrip("="), "y": y + slot / 2, "rail": item.startswith("="), "xs": []})
+        y += slot
+    return tracks, y + above
+
+
+def connect(sheet, terminals, tracks):
+    for net, x, y, direction in terminals:
+        ahead = [one for one in tracks if one["net"] == net and (one["y"] - y) * direction > 0]
+        if not ahead:
+            continue
+        track = min(ahead, key=lambda one: abs(one["y"] - y))
+        track["xs"].append(x)
+        if track["rail"]:
+            sheet.stub(net, x, y, track["y"])
+        else:
+            sheet.stub(net, x, y, track["y"] + 0.02 * direction)
+            sheet.via(x, track["y"], "m1", "m2")
+
+
+def stack(sheet, devices, plan, straps):
+    """Rows and channels from y = 0 upward; the straps stand left of x = 0, one pitch apart, '' leaving a gap."""
+    sheet.strap_x = {net: -(len(straps) - n) * PITCH for n, net in enumerate(straps) if net}
+    shares = Counter(token.strip("-") for step in plan if step[0] == "row" for group in step[2] for token in group)
+    y, channels, pending, actives, last = 0.0, [], [], [], "drain"
+    for step in plan:
+        if step[0] == "channel":
+            tracks, y = channel(y, step[1], DRAIN_MARGIN if last == "drain" else GATE_MARGIN,
+                                DRAIN_MARGIN if step[2] == "drain" else GATE_MARGIN)
+            channels.append(tracks)
+            for terminals in pending:
+                connect(sheet, terminals, tracks)
+            pending = []
+            continue
+        _, face, groups, pitch = step
+        depth = max(one["w"] for group in groups for token in group for one in fingers(devices, token, shares))
+        terminals, found = row(sheet, devices, groups, shares, y + depth if face > 0 else y, face, pitch)
+        actives += found
+        gates = [one for one in terminals if one[3] == face]
+        drains = [one for one in terminals if one[3] != face]
+        connect(sheet, drains if face > 0 else gates, channels[-1])
+        pending = [gates if face > 0 else drains]
+        last = "gate" if face < 0 else "drain"
+        y += depth
+    sheet.right = max(box.right for _, box in actives) + 1.0
+
+    # tracks onto the straps
+    for tracks in channels:
+        for track in tracks:
+            if track["rail"] or not track["xs"]:
+                continue
+            xs = track["xs"] + ([sheet.strap_x[track["net"]]] if track["net"] in sheet.strap_x else [])
+            sheet.wire("m2", min(xs), track["y"], max(xs), track["y"])
+            if track["net"] in sheet.strap_x:
+                sheet.drop(track["net"], track["y"], "m2")
+
+    # wells and implants
+    pmos = [box for kind, box in actives if kind == "pmos"]
+    sheet.nwell = pmos[0]
+    for box in pmos[1:]:
+        sheet.nwell += box
+    for box in pmos:
+        sheet.box("psd", box.left - 0.3, box.bottom - 0.6, box.right + 0.3, box.top + 0.6)
+    sheet.check()
+    return channels
+
+
+def finish(sheet, channels, left, port_straps):
+    for tracks in channels:
+        for track in tracks:
+            if not track["rail"]:
+                continue
+            # well tie clear of the passives
+            net, y = track["net"], track["y"]
+            start = left if net == "vss" else min(sheet.strap_x.values()) - PITCH
+            tap = {"w": size(sheet.right - start), "l": size(RAIL)}
+            sheet.place("ptap1" if net == "vss" else "ntap1", tap, start, y - RAIL / 2)
+            sheet.box("m2", start, y - 0.3, sheet.right, y + 0.3)
+            for x in range(math.ceil(start) + 1, int(sheet.right)):
+                sheet.via(x, y, "m1", "m2")
+            if net in sheet.strap_x:
+                sheet.drop(net, y, "m2")
+            if net == "vdd":
+                sheet.nwell += pya.DBox(start, y - RAIL / 2, sheet.right, y + RAIL / 2)
+    well = sheet.nwell
+    sheet.box("nwell", well.left - 0.5, well.bottom - 0.5, well.right + 0.5, well.top + 0.5)
+
+    rails = [track["y"] for tracks in channels for track in tracks if track["rail"]]
+    for net, x in sheet.strap_x.items():
+        ys = [y for y, _ in sheet.drops.get(net, [])]
+        low, high = (min(rails), max(rails)) if net in port_straps else (min(ys), max(ys))
+        sheet.wire("m3", x, low, x, high)
+        for y, metal in sheet.drops.get(net, []):
+            sheet.via(x, y, *sorted(("m3", metal)))
+        sheet.straps[net] = (x, low, high)
+
+
+def rail_y(channels, net, last=False):
+    found = [track["y"] for tracks in channels for track in tracks if track["net"] == net and track["rail"]]
+    return found[-1 if last else 0]
+
+
+def track_end(channels, net):
+    found = next(track for tracks in channels for track in tracks if track["net"] == net and not track["rail"])
+    return max(found["xs"]), found["y"]
+
+
+# passives
+
+def resistor(sheet, device, x, y0, room, dummies=False):
+    """Straight segments in series from x leftward, an odd number so that the ends lie apart; returns heads and left edge."""
+    count = math.ceil(device["l"] / room - 1e-9)
+    count += 1 - count % 2
+    params = {"w": size(device["w"]), "l": size(device["l"] / count), "b": 0}
+    pitch = device["w"] + 1.0
+    roles = ["dummy"] * dummies + ["segment"] * count + ["dummy"] * dummies
+    heads = []
+    for n, role in enumerate(roles):
+        cx = x - (n + 1) * pitch
+        cell = sheet.place(device["kind"], params, cx, y0)
+        metal = shapes(cell, "m1", pya.DVector(cx, y0))
+        heads.append((role, metal[0], metal[-1]))
+    segments = [(bottom, top) for role, bottom, top in heads if role == "segment"]
+    for n in range(count - 1):
+        a, b = segments[n][n % 2 == 0], segments[n + 1][n % 2 == 0]
+        sheet.box("m1", a.left, a.bottom, b.right, a.top)
+    ends = segments[0][0], segments[-1][count % 2]
+    return ends, [(bottom, top) for role, bottom, top in heads if role == "dummy"], x - len(roles) * pitch - pitch
+
+
+def link(sheet, net, head):
+    x, y = head.center().x, head.center().y
+    sheet.via(x, y, "m1", "m4")
+    sheet.wire("m4", x, y, sheet.strap_x[net], y)
+    sheet.drop(net, y, "m4")
+
+
+def capacitor(sheet, device, x, y):
+    sheet.place("cmim", {"w": size(device["w"]), "l": size(device["l"])}, x, y)
+    return pya.DBox(x, y, x + device["w"], y + device["l"])
+
+
+# signal extractor
+
+def extractor(layout, parts):
+    devices = flatten(parts, "soplar_ext")
+    sheet = Sheet(layout, "soplar_ext")
+    units = [["~xamp/xu1/xmn"], ["xamp/xu1/xmn"], ["xamp/xu2/xmn"], ["xrep/xmn"],
+             ["xamp/xu3/xmn-"], ["xamp/xu4/xmn-"], ["~xamp/xu1/xmn"]]
+    loads = [[token.replace("xmn", "xmp") for token in group] for group in units]
+    widest = max(extent(pcell(layout, one["kind"], one["params"]), "activ").width()
+                 for group in units + loads for token in group for one in fingers(devices, token, Counter()))
+    plan = [
+        ("channel", ["=vss", "main", "", "ref"], "drain"),
+        ("row", +1, units, widest + GAP),
+        ("channel", ["vss", "gate", "", "ref", "vdd"], "gate"),
+        ("row", -1, loads, widest + GAP),
+        ("channel", ["main", "", "ref", "=vdd", "outn", "", "outp"], "drain"),
+        ("row", +1, [["xmsn"], ["xmdn-", "xmdp", "xmdp-", "xmdn"], ["xmsp-"]], None),
+        ("channel", ["pbias", "outn", "", "outp", "main", "", "ref", "nbias"], "gate"),
+        ("row", -1, [["xmpa-", "xmpb", "xmpb-", "xmpa"], ["xmt1", "xmt2-", "xmt3", "xmt4-"]], None),
+        ("channel", ["outn", "", "outp", "tail", "=vss"], "drain"),
+    ]
+    straps = ["gate", "vss", "main", "vdd", "ref", "", "outn", "", "outp"]
+    channels = stack(sheet, devices, plan, straps)
+
+    # feedback resistor
+    # Its gate end goes low, next to the gate track, so that the gate strap stays short and away from main.
+    bottom, top = rail_y(channels, "vss"), rail_y(channels, "vss", last=True)
+    low, high = bottom + RAIL / 2 + 1.6, top - RAIL / 2 - 1.6
+    feedback = devices["xfb/xrf"]
+    (gate, main), dummies, x = resistor(sheet, feedback, sheet.strap_x["gate"] - 1.0, low, high - low, dummies=True)
+    for lower, upper in dummies:
+        sheet.wire("m1", lower.center().x, lower.center().y, lower.center().x, bottom)
+        sheet.wire("m1", upper.center().x, upper.center().y, upper.center().x, top)
+    link(sheet, feedback["nets"][1], gate)
+    link(sheet, feedback["nets"][0], main)
+
+    # clamp resistor between the feedback links
+    clamp = devices["xrd"]
+    ends = sorted(head.center().y for head in (main, gate))
+    spans = [(low, ends[0] - 1.6), (ends[0] + 1.6, ends[1] - 1.6), (ends[1] + 1.6, high)]
+    room = max(spans, key=lambda span: span[1] - span[0])
+    (first, last), _, x = resistor(sheet, clamp, x, room[0], room[1] - room[0])
+    link(sheet, clamp["nets"][0], first)
+    link(sheet, clamp["nets"][1], last)
+
+    # capacitors, top plates joined on TopMetal1
+    cin, cf = devices["xamp/xcin"], devices["xfb/xcf"]
+    y_gate, y_main = gate.center().y, main.center().y
+    column = x - 1.5 - cf["w"] - 1.8
+    cin_plate = capacitor(sheet, cin, column - 2.2 - cin["w"], bottom + RAIL / 2 + 1.2)
+    cf_plate = capacitor(sheet, cf, column, y_main - cf["l"] / 2)
+    if cin_plate.top > top - RAIL:
+        raise ValueError("soplar_ext: the coupling capacitor is taller than the transistors")
+    edge, middle = cin_plate.right, cin_plate.center().y
+    for y, end in ((y_gate, column + 0.82), (y_main, cf_plate.right - 0.03)):
+        sheet.box("tm1", edge - 2.5, min(y - 0.82, middle), edge - 0.86, max(y + 0.82, middle))
+        sheet.box("tm1", edge - 2.5, y - 0.82, end, y + 0.82)
+    sheet.box("m5", column - 0.5, y_gate - 0.5, column + 0.5, y_gate + 0.5)
+    sheet.via(column, y_gate, "m4", "tm1")
+    sheet.wire("m4", column, y_gate, gate.center().x, y_gate)
+    sheet.box("m5", cf_plate.right, y_main - 0.4, cf_plate.right + 1.2, y_main + 0.4)
+    sheet.via(cf_plate.right + 0.8, y_main, "m4", "m5")
+    sheet.wire("m4", cf_plate.right + 0.8, y_main, main.center().x, y_main)
+
+    finish(sheet, channels, cin_plate.left - 1.0, ["outn", "outp", "vdd", "vss"])
+
+    # ports
+    sheet.label("m5", "in", cin_plate.center().x, cin_plate.center().y)
+    sheet.label("m3", "vss", sheet.strap_x["vss"], bottom)
+    sheet.label("m3", "vdd", sheet.strap_x["vdd"], rail_y(channels, "vdd"))
+    sheet.label("m2", "nbias", *track_end(channels, "nbias"))
+    sheet.label("m2", "pbias", *track_end(channels, "pbias"))
+    for net in ("outp", "outn"):
+        x, low, high = sheet.straps[net]
+        sheet.label("m3", net, x, (low + high) / 2)
+    return sheet
+
+
+# schmitt trigger
+
+def schmitt(layout, parts):
+    devices = flatten(parts, "soplar_st")
+    sheet = Sheet(layout, "soplar_st")
+    plan = [
+        ("channel", ["nbias"], "gate"),
+        ("row", -1, [["xt1", "xt2-", "xt3", "xt4-"]], None),
+        ("channel", ["tail", "=vss", "out", "", "node", "", "mirror", "right", "", "left", "tail"], "drain"),
+        ("row", +1, [["xm2a-"], ["xm1"], ["xm2b"], ["xc2a"], ["xc1"], ["xc2b"], ["xm9-", "xm10"], ["xm11"]], None),
+        ("channel", ["inp", "", "inn", "mirror", "", "node", "left", "", "right"], "gate"),
+        ("row", -1, [["xm7"], ["xm3"], ["xm5"], ["xm6"], ["xm4"], ["xm8"], ["xm12"]], None),
+        ("channel", ["left", "", "right", "mirror", "", "node", "", "out", "=vdd"], "drain"),
+    ]
+    straps = ["inp", "", "inn", "tail", "vss", "left", "", "right", "vdd", "mirror", "", "node", "", "out"]
+    channels = stack(sheet, devices, plan, straps)
+    finish(sheet, channels, min(sheet.strap_x.values()) - PITCH, ["inp", "inn", "vdd", "vss"])
+
+    # ports
+    for net, y in (("vss", rail_y(channels, "vss")), ("vdd", rail_y(channels, "vdd"))):
+        sheet.label("m3", net, sheet.strap_x[net], y)
+    for net in ("inp", "inn", "out"):
+        x, low, high = sheet.straps[net]
+        sheet.label("m3", net, x, (low + high) / 2)
+    sheet.label("m2", "nbias", *track_end(channels, "nbias"))
+    return sheet
+
+
+# receiver core
+
+def core(layout, parts, leaves):
+    sheet = Sheet(layout, "soplar_core")
+    extractor, schmitt = leaves["soplar_ext"], leaves["soplar_st"]
+    shift = pya.DVector(extractor.cell.dbbox().right + 2.0 - schmitt.cell.dbbox().left, 0)
+    sheet.cell.insert(pya.DCellInstArray(extractor.cell.cell_index(), pya.DTrans()))
+    sheet.cell.insert(pya.DCellInstArray(schmitt.cell.cell_index(), pya.DTrans(shift)))
+    ends = {}
+    for _, nodes, model, _ in parts["soplar_core"]["elements"]:
+        for net, port in zip(nodes, parts[model]["ports"]):
+            ends.setdefault(net, []).append((leaves[model], port))
+
+    # metal4 over the extractor, clear of its passives' links
+    taken = [y for drops in extractor.drops.values() for y, metal in drops if metal == "m4"]
+    y = schmitt.straps["inp"][1] + 1.0
+    for net, pair in ends.items():
+        if len(pair) < 2:
+            continue
+        while any(abs(y - other) < 1.2 for other in taken):
+            y += PITCH
+        (_, ours), (_, theirs) = sorted(pair, key=lambda end: end[0] is schmitt)
+        start, stop = extractor.straps[ours][0], schmitt.straps[theirs][0] + shift.x
+        sheet.via(start, y, "m3", "m4")
+        sheet.via(stop, y, "m3", "m4")
+        sheet.wire("m4", start, y, stop, y)
+        taken.append(y)
+
+    # ports on the cells' own labels
+    for net in parts["soplar_core"]["ports"]:
+        part, port = ends[net][0]
+        metal, x, y = part.labels[port]
+        offset = shift if part is schmitt else pya.DVector()
+        sheet.label(metal, net, x + offset.x, y + offset.y)
+    return sheet
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    parts = read_netlists("cells/soplar_ext.spice", "cells/soplar_st.spice", "cells/soplar_core.spice")
+    core(layout, parts, {"soplar_ext": extractor(layout, parts), "soplar_st": schmitt(layout, parts)})
+    os.makedirs(OUT, exist_ok=True)
+    for name in ("soplar_ext", "soplar_st", "soplar_core"):
+        # plain cells, without PCell context
+        options = pya.SaveLayoutOptions()
+        options.write_context_info = False
+        options.select_cell(layout.cell(name).cell_index())
+        layout.write(f"{OUT}/{name}.gds", options)
+
+
+main()
