@@ -1,16 +1,19 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+comma := ,
+space := $(empty) $(empty)
 CONFIG := signoff/soplar.toml
 PYTHON ?= python3
 RTL := rtl/soplar_dec_cosim.sv rtl/soplar_dec.sv
 CORNERS := tt ss_cold ss_hot ff_hot
-CORNER_BENCHES := link delay droop ripple startup loop
+CORNER_BENCHES := link link8 delay droop ripple startup loop frontend reflection thresholds
 LINK_RUN := build/signoff/soplar.sim.link/spec/link/tt
 
-.PHONY: all build typical corners mismatch test ci layout drc lvs pex model rtl crossings clean
+.PHONY: all build typical corners mismatch crossings sections test ci layout drc lvs pex rules model rtl clean
 
 all: build
 
-build: build/rtl/soplar_dec.vvp build/rtl/soplar_dec40.vvp build/stim/link20.spice
+build: build/rtl/soplar_dec.vvp build/rtl/soplar_dec40.vvp build/stim/link20.spice layout
 
 build/rtl/soplar_dec.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -28,12 +31,29 @@ typical: build
 	$(PYTHON) -m soplar.measure frame $(LINK_RUN)/link20.dat --vdd 1.2
 
 corners: build
-	for bench in $(CORNER_BENCHES); do \
-	  for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(CORNER_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners
 
 mismatch: build
-	$(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 10
+	$(SIGNOFF) sim $(CONFIG) ripple droop --corner tt --samples 10 --out build/mismatch
+
+EXTRA := benches/crossings.toml
+CROSSINGS := ss_cold ff_hot_low ff_cold_high ss_cold_bcs ss_hot_bcs ff_hot_wcs ff_cold_wcs tt_low tt_high
+CROSSING_BENCHES := blk_tx frontend loop blk_st delay thresholds
+SECTIONS := 2 5 10
+
+crossings: build
+	$(SIGNOFF) sim $(EXTRA) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings
+
+sections: build $(foreach n,$(SECTIONS),build/sections/link$(n).sp)
+	$(SIGNOFF) sim $(EXTRA) $(foreach n,$(SECTIONS),link$(n)) --corner ss_cold,tt_low --out build/sections/run
+
+build/sections/link10.sp: benches/link8.sp
+	@mkdir -p $(@D)
+	sed -e 's/ladder section 8/ladder section 10, the far end,/; s/\bsec8\b/far/g' $< > $@
+
+build/sections/link%.sp: benches/link8.sp
+	@mkdir -p $(@D)
+	sed -e 's/ladder section 8/ladder section $*/; s/\bsec8\b/sec$*/g' $< > $@
 
 VENV := build/venv
 
@@ -47,17 +67,30 @@ test: build $(VENV)/bin/pytest
 ci:
 	bash .ci/run
 
-layout drc lvs pex:
-	@echo "make $@: the core is not drawn yet (listed in signoff/pending)" >&2; exit 1
+PDK_ROOT ?= /opt/pdk
+CORE := signoff/core.toml
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/soplar_core.py
+
+drc lvs: layout
+	$(SIGNOFF) run $(CORE) --only $@
+
+pex: layout
+	$(SIGNOFF) extract $(CORE) soplar_ext soplar_st
+
+# the project's own LU.b and wide-metal scripts on each drawn cell; any violation fails
+rules: layout $(VENV)/bin/pytest
+	for cell in soplar_ext soplar_st soplar_core; do \
+	  $(VENV)/bin/python -m layout.rules build/layout/$$cell.gds | tee build/layout/$$cell.rules \
+	    && awk -F' = ' '/_violations/ {seen++; if ($$2 != 0) bad = 1} END {exit bad || seen != 2}' build/layout/$$cell.rules || exit 1; \
+	done
 
 model:
 	@echo "make model: the link model is not built yet (listed in signoff/pending)" >&2; exit 1
 
 rtl:
 	@echo "make rtl: the decoder's self-checking bench, reset test and flow are not built yet (listed in signoff/pending)" >&2; exit 1
-
-crossings:
-	@echo "make crossings: the crossing runs are not written yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
 	rm -rf build

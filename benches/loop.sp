@@ -10,8 +10,8 @@ vinj fb out dc 0 ac {vac}
 iinj 0 out dc 0 ac {iac}
 xfb fb gate 0 soplar_ext_fb
 * the pair transistor that loads the output in the extractor, its tail held at the idle level
-xload vdd out tail 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-vtail tail 0 dc 0.18
+xload vdd out tail 0 sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=1.6p ps=18.72u pd=9.6u
+vtail tail 0 dc 0.25
 cw out 0 5f
 .param vac=1 iac=0
 

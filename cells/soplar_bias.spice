@@ -1,7 +1,7 @@
 * bias mirrors fed from the 10 uA bench reference
 .subckt soplar_bias ibias nb_ext nb_st pb_ext vdd vss
 * reference diode, the unit of every nmos tail
-xmref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * about 1 kohm with the line capacitor below filters bench noise off the tails
 xrext ibias nb_ext vss rppd w=1u l=4u
 * filtered copy for the schmitt tail, so its kickback stays off the extractor's line
@@ -9,11 +9,9 @@ xrst nb_ext nb_st vss rhigh w=0.5u l=20u
 xcst nb_st vss cap_cmim w=10u l=10u
 xcext nb_ext vss cap_cmim w=10u l=10u
 * one unit mirrored into the pmos load-source diode
-xmleg pb_ext nb_ext vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* three units at 3.3 uA each; the extractor's load sources take four units (13.3 uA)
-xmpd1 pb_ext pb_ext vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd2 pb_ext pb_ext vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd3 pb_ext pb_ext vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmleg pb_ext nb_ext vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* the pmos unit, copied once into each of the extractor's load sources
+xmpd pb_ext pb_ext vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * load sources must see a constant gate-source voltage while the supply dips
 xcpb vdd pb_ext cap_cmim w=10u l=10u
 cw1 nb_ext vss 10f

@@ -1,28 +1,29 @@
 * single-ended-to-differential signal extractor
 
-* unit inverter: short nmos lifts the trip point for the pair's headroom,
-* wide pmos leans the trip point towards vdd (m near 0.5)
+* unit inverter: 1.2 um2 nmos and 1.4 um2 pmos hold the trip-point sigma near 1.8 mV,
+* the wide pmos leans the trip point towards vdd for the pair's headroom
 .subckt soplar_ext_unit in out vdd vss
-xmp out in vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmn out in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmp out in vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn out in vss vss sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends
 
-* coupling capacitor and main inverter, four units so the layout can interleave them with the replica
+* coupling capacitor and main inverter, four units so the layout can interleave them with the replica.
+* 1.5 pF, because the supply path through the inverter's own pmos cancels much of what it couples
 .subckt soplar_ext_amp in gate out vdd vss
 * top plate on the gate keeps the bottom plate's substrate load on the shifter
-xcin gate in cap_cmim w=14u l=14u
+xcin gate in cap_cmim w=32u l=32u
 xu1 gate out vdd vss soplar_ext_unit
 xu2 gate out vdd vss soplar_ext_unit
 xu3 gate out vdd vss soplar_ext_unit
 xu4 gate out vdd vss soplar_ext_unit
-cwg gate vss 3f
-cwo out vss 5f
 .ends
 
-* feedback: the capacitor ratio sets the pulse gain, rhigh with it the 30 MHz corner
+* feedback: about 100 kohm of rhigh sets the high-pass corner and the bias; the
+* small capacitor sets the gain with the coupling capacitor, within the loop gain that the
+* four units give
 .subckt soplar_ext_fb out gate vss
-xrf out gate vss rhigh w=0.5u l=100u
-xcf gate out cap_cmim w=3.3u l=3.3u
+xrf out gate vss rhigh w=0.5u l=33u
+xcf gate out cap_cmim w=1.5u l=1.5u
 .ends
 
 .subckt soplar_ext in nbias pbias outp outn vdd vss
@@ -31,29 +32,23 @@ xfb main gate vss soplar_ext_fb
 
 * replica trip point, a quarter of the main inverter
 xrep ref ref vdd vss soplar_ext_unit
-cwr ref vss 3f
 
-* pair: main side pulls outn down during a pulse, outp rises
-xmpa outn main tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpb outp ref tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pair in weak inversion: gm/id near 20 and 0.34 V of vgs at ss, -20 C
+xmpa outn main tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=1.6p ps=18.72u pd=9.6u
+xmpb outp ref tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=1.6p ps=18.72u pd=9.6u
 * tail, four bias units (40 uA)
-xmt1 tail nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt2 tail nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt3 tail nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt4 tail nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmt1 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmt2 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmt3 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmt4 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* loads: a diode with a third of the side's current, so the pair gain is near 3
-xmdn outn outn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmdp outp outp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* mirror sources beside each diode, four bias units (13.3 uA) per side
-xmsn1 outn pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsn2 outn pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsn3 outn pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsn4 outn pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsp1 outp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsp2 outp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsp3 outp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsp4 outp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwt tail vss 5f
-cwm main vss 5f
+* loads: a diode with half of the side's current, so the pair gain is near 2
+xmdn outn outn vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=1.2p ps=14.72u pd=7.2u
+xmdp outp outp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=1.2p ps=14.72u pd=7.2u
+* one bias unit beside each diode; long, so its mismatch reaches the input at a third of its sigma
+xmsn outn pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsp outp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* differential clamp: a side that turns off rises by at most its source current over this
+* resistor, so the outputs come back within the next half bit after a large dip
+xrd outp outn vss rppd w=0.5u l=100u
 .ends

@@ -1,55 +1,77 @@
-* soplar_st differential schmitt trigger
+* differential schmitt trigger
 .subckt soplar_st inp inn nbias out vdd vss
 
-* tail, four units copied from the 10 uA bias diode
-xt1 tail nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt2 tail nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt3 tail nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xt4 tail nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail
+* five copies of the 10 uA bias unit
+xt1 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xt2 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xt3 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xt4 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xt5 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * input pair
-* l=0.3u keeps the threshold low for tail headroom, w=3u keeps inp near 6 fF
-* (0.25 ns behind 40 kohm)
-xm1 left inp tail vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* two units against one on inp, about 60 mV of built-in offset toward the idle state
-xm2a right inn tail vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm2b right inn tail vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 3.5 um2 units for 1.8 mV of pair offset sigma
+* l=0.5u keeps the latch swing from pulling the pair current
+xm1a left inp s1 vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xm1b left inp s1 vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+* twice the inp width, part of the idle offset
+xm2a right inn tail vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xm2b right inn tail vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xm2c right inn tail vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xm2d right inn tail vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+* no neutralising devices: a 150 mV pulse fires at every corner without them, and they
+* loaded both latch nodes.
 
-* kickback neutralization
-* each device is half an input unit with drain and source tied, so its overlap
-* matches the gate-drain overlap it cancels. Without them the latch swing couples
-* back into the 40 kohm source and a 150 mV pulse is missed.
-xc1 right inp right vss sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc2a left inn left vss sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc2b left inn left vss sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* offset resistor
+* about 1.3 kohm, most of each threshold
+* rhigh falls 2300 ppm/K while the current-ratio part rises with temperature, which holds
+* the static thresholds within 8% over the corners. w=4u keeps its mismatch near 1 %.
+xr1 s1 tail vss rhigh w=4u l=2.2u
 
 * regenerative loads
-* minimum length and small diodes keep the latch nodes light
-xm3 left left vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4 right right vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 4.6x the right diode sets utp, where the inp current reaches 4.6x the inn current
-xm5 left right vdd vdd sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u
-* equal to the left diode, so the release (ltp) comes where the pair currents balance
-xm6 right left vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 5 kohm of rppd in each source halves the mirror error of these small units
+* left diode
+xr3a vdd s3a vss rppd w=0.5u l=10u
+xm3a left left s3a vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr3b vdd s3b vss rppd w=0.5u l=10u
+xm3b left left s3b vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* right diode, three units for pair headroom
+xr4a vdd s4a vss rppd w=0.5u l=10u
+xm4a right right s4a vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr4b vdd s4b vss rppd w=0.5u l=10u
+xm4b right right s4b vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr4c vdd s4c vss rppd w=0.5u l=10u
+xm4c right right s4c vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* right mirror, 6.4u against the right diode's 6u sets utp
+xr5a vdd s5a vss rppd w=0.5u l=10u
+xm5a left right s5a vdd sg13_lv_pmos w=1.6u l=0.18u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xr5b vdd s5b vss rppd w=0.5u l=10u
+xm5b left right s5b vdd sg13_lv_pmos w=1.6u l=0.18u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xr5c vdd s5c vss rppd w=0.5u l=10u
+xm5c left right s5c vdd sg13_lv_pmos w=1.6u l=0.18u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xr5d vdd s5d vss rppd w=0.5u l=10u
+xm5d left right s5d vdd sg13_lv_pmos w=1.6u l=0.18u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* left mirror, 1.3x the left diode sets ltp close to utp, so the trigger lets go early
+* on the decay after a large dip
+xr6a vdd s6a vss rppd w=0.65u l=10u
+xm6a right left s6a vdd sg13_lv_pmos w=2.6u l=0.18u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xr6b vdd s6b vss rppd w=0.65u l=10u
+xm6b right left s6b vdd sg13_lv_pmos w=2.6u l=0.18u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * single-ended conversion
-* 2x mirror of the left diode, so the pull-down wins quickly over xm8
-xm7 mirror left vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1x mirror of the right diode, holds node high at idle
-xm8 node right vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1:1 mirror, about 0.3 V of overdrive at the 70 uA pulse current
-xm9 mirror mirror vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm10 node mirror vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* four left units against half a right unit: the node falls as soon as the latch starts
+* to flip, which a 150 mV pulse needs at ss_hot.
+xm7a mirror left vdd vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7b mirror left vdd vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7c mirror left vdd vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7d mirror left vdd vdd sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8 node right vdd vdd sg13_lv_pmos w=1u l=0.18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 mirror mirror vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm10 node mirror vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output inverter
-* sized for one buf_1 input and 5 fF of wire
-xm11 out node vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm12 out node vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* one buf_1 and 5 fF of wire
+xm11 out node vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm12 out node vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-cw1 left vss 3f
-cw2 right vss 3f
-cw3 tail vss 2f
-cw4 mirror vss 2f
-cw5 node vss 2f
 .ends

@@ -93,6 +93,7 @@ class Sheet:
     def __init__(self, layout, name):
         self.layout, self.cell = layout, layout.create_cell(name)
         self.stubs, self.straps, self.drops, self.labels = [], {}, {}, {}
+        self.loose = []
 
     def box(self, layer, x1, y1, x2, y2):
         shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -114,9 +115,9 @@ class Sheet:
         self.cell.shapes(self.layout.layer(LAYERS[metal][0], LABEL)).insert(pya.DText(text, x, y))
         self.labels[text] = (metal, x, y)
 
-    def place(self, name, params, x, y, mirror=False):
+    def place(self, name, params, x, y, mirror=False, turned=False):
         cell = pcell(self.layout, name, params)
-        turn = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        turn = pya.DTrans.M0 if mirror else pya.DTrans.R90 if turned else pya.DTrans.R0
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, pya.DVector(x, y))))
         return cell
 
@@ -169,8 +170,9 @@ def fingers(devices, token, shares):
 def row(sheet, devices, groups, shares, edge, face, pitch=None):
     """Fingers from x = 0 with their gate ends on y = edge and gates toward face (+1 up, -1 down).
 
-    Neighbours in a group share a diffusion column where net and width agree; a pitch centres the groups on it."""
-    terminals, actives, x = [], [], 0.0
+    Neighbours in a group share a diffusion column where net and width agree; a pitch centres the groups on it,
+    and a group wider than its place shifts all those after it."""
+    terminals, actives, x, shift = [], [], 0.0, 0.0
     for number, group in enumerate(groups):
         found = [one for token in group for one in fingers(devices, token, shares)]
         widths = [extent(pcell(sheet.layout, one["kind"], one["params"]), "activ").width() for one in found]
@@ -178,7 +180,9 @@ def row(sheet, devices, groups, shares, edge, face, pitch=None):
                   for n, one in enumerate(found)]
         if pitch:
             span = sum(widths) - sum(0.3 if shared else -GAP for shared in joined[1:])
-            x = (number + 0.5) * pitch - span / 2
+            centred = (number + 0.5) * pitch - span / 2 + shift
+            shift += max(0.0, x - centred)
+            x = max(x, centred)
         for n, (one, width) in enumerate(zip(found, widths)):
             if n:
                 x += -0.3 if joined[n] else GAP
@@ -220,6 +224,7 @@ def connect(sheet, terminals, tracks):
     for net, x, y, direction in terminals:
         ahead = [one for one in tracks if one["net"] == net and (one["y"] - y) * direction > 0]
         if not ahead:
+            sheet.loose.append((net, x, y, direction))
             continue
         track = min(ahead, key=lambda one: abs(one["y"] - y))
         track["xs"].append(x)
@@ -271,8 +276,13 @@ def stack(sheet, devices, plan, straps):
     sheet.nwell = pmos[0]
     for box in pmos[1:]:
         sheet.nwell += box
+    implant, dbu = pya.Region(), sheet.layout.dbu
     for box in pmos:
-        sheet.box("psd", box.left - 0.3, box.bottom - 0.6, box.right + 0.3, box.top + 0.6)
+        implant.insert(pya.DBox(box.left - 0.3, box.bottom - 0.6, box.right + 0.3, box.top + 0.6).to_itype(dbu))
+
+    # closed over the gaps narrower than pSD.b
+    close = round(0.16 / dbu)
+    sheet.cell.shapes(sheet.layout.layer(*LAYERS["psd"])).insert(implant.sized(close).sized(-close))
     sheet.check()
     return channels
 
@@ -300,7 +310,7 @@ def finish(sheet, channels, left, port_straps):
     rails = [track["y"] for tracks in channels for track in tracks if track["rail"]]
     for net, x in sheet.strap_x.items():
         ys = [y for y, _ in sheet.drops.get(net, [])]
-        low, high = (min(rails), max(rails)) if net in port_straps else (min(ys), max(ys))
+        low, high = (min(rails + ys), max(rails + ys)) if net in port_straps else (min(ys), max(ys))
         sheet.wire("m3", x, low, x, high)
         for y, metal in sheet.drops.get(net, []):
             sheet.via(x, y, *sorted(("m3", metal)))
@@ -340,8 +350,8 @@ def resistor(sheet, device, x, y0, room, dummies=False):
     return ends, [(bottom, top) for role, bottom, top in heads if role == "dummy"], x - len(roles) * pitch - pitch
 
 
-def link(sheet, net, head):
-    x, y = head.center().x, head.center().y
+def link(sheet, net, head, y=None):
+    x, y = head.center().x, head.center().y if y is None else y
     sheet.via(x, y, "m1", "m4")
     sheet.wire("m4", x, y, sheet.strap_x[net], y)
     sheet.drop(net, y, "m4")
@@ -435,17 +445,82 @@ def extractor(layout, parts):
 def schmitt(layout, parts):
     devices = flatten(parts, "soplar_st")
     sheet = Sheet(layout, "soplar_st")
+
+    # loads interdigitated with their mirrors, each over its own source resistor
+    loads = ["xm5a", "xm4a", "xm5b", "xm6a", "xm3a", "xm4b", "xm3b", "xm6b", "xm5c", "xm4c", "xm5d"]
+    feeds = {name: next(device for device in devices.values()
+                        if device["kind"] == "rppd" and devices[name]["nets"][2] in device["nets"][:2])
+             for name in loads}
+    upper = [["xm12"], ["xm8"], ["xm7a", "xm7b-", "xm7c", "xm7d-"], ["~" + loads[0]]]
+    upper += [[name] for name in loads] + [["~" + loads[-1]]]
+    widest = max(extent(pcell(layout, one["kind"], one["params"]), "activ").width()
+                 for group in upper for token in group for one in fingers(devices, token, Counter()))
+    pitch = max(widest + GAP, max(feed["w"] for feed in feeds.values()) + 1.0)
+
+    # input pair: the inp units in the middle of the inn units
+    pair = [["~xm2a"], ["xm2a", "xm2b", "xm1a", "xm1b", "xm2c", "xm2d"], ["~xm2a"]]
     plan = [
-        ("channel", ["nbias"], "gate"),
-        ("row", -1, [["xt1", "xt2-", "xt3", "xt4-"]], None),
-        ("channel", ["tail", "=vss", "out", "", "node", "", "mirror", "right", "", "left", "tail"], "drain"),
-        ("row", +1, [["xm2a-"], ["xm1"], ["xm2b"], ["xc2a"], ["xc1"], ["xc2b"], ["xm9-", "xm10"], ["xm11"]], None),
-        ("channel", ["inp", "", "inn", "mirror", "", "node", "left", "", "right"], "gate"),
-        ("row", -1, [["xm7"], ["xm3"], ["xm5"], ["xm6"], ["xm4"], ["xm8"], ["xm12"]], None),
-        ("channel", ["left", "", "right", "mirror", "", "node", "", "out", "=vdd"], "drain"),
+        ("channel", ["=vss", "nbias"], "gate"),
+        ("row", -1, [["xt1", "xt2-", "xt3", "xt4-", "xt5"]], None),
+        ("channel", ["tail", "=vss", "out", "", "node", "", "mirror", "left", "", "right", "", "s1", "tail"], "drain"),
+        ("row", +1, [["xm11"], ["xm10-", "xm9"]] + pair, None),
+        ("channel", ["inp", "", "inn", "", "mirror", "", "node", "vss", "=vdd", "node", "", "left", "", "right"], "gate"),
+        ("row", -1, upper, pitch),
+        ("channel", ["vdd", "out", "", "node", "", "mirror", "", "left", "", "right"], "drain"),
     ]
-    straps = ["inp", "", "inn", "tail", "vss", "left", "", "right", "vdd", "mirror", "", "node", "", "out"]
+    straps = ["inp", "", "inn", "", "s1", "tail", "vss", "left", "", "right", "vdd", "mirror", "", "node", "", "out"]
     channels = stack(sheet, devices, plan, straps)
+
+    # source resistors in one array, a dummy at each end
+    ends = {net: (x, y) for net, x, y, direction in sheet.loose if direction > 0}
+    array = [(devices[name]["nets"][2], *ends[devices[name]["nets"][2]], feeds[name]) for name in loads]
+    vdd = next(track["y"] for track in channels[-1] if track["net"] == "vdd")
+    array.insert(0, ("vdd", array[0][1] - pitch, vdd, array[0][3]))
+    array.append(("vdd", array[-1][1] + pitch, vdd, array[-1][3]))
+    base = channels[-1][-1]["y"] + 1.5
+    tops = []
+    for net, x, y, device in array:
+        params = {"w": size(device["w"]), "l": size(device["l"]), "b": 0}
+        corner = pya.DVector(x - device["w"] / 2, base)
+        bottom, top = shapes(sheet.place(device["kind"], params, corner.x, corner.y), "m1", corner)
+        sheet.stub(net, x, y, bottom.center().y)
+        tops.append(top.center())
+    level = max(top.y for top in tops)
+    for top in tops:
+        sheet.wire("m1", top.x, top.y, top.x, level)
+    sheet.wire("m1", tops[0].x, level, tops[-1].x, level)
+    sheet.via(tops[0].x, level, "m1", "m2")
+    sheet.wire("m2", sheet.strap_x["vdd"], level, tops[0].x, level)
+    sheet.drop("vdd", level, "m2")
+
+    # offset resistor beside the tail row
+    # Turned, so that it fits there with a dummy beyond each end.
+    bottom, top = rail_y(channels, "vss"), rail_y(channels, "vss", last=True)
+    offset = devices["xr1"]
+    params = {"w": size(offset["w"]), "l": size(offset["l"]), "b": 0}
+    cell = pcell(layout, offset["kind"], params)
+    body = extent(cell, "poly")
+    step = body.height() + 1.0
+    band = pya.Region(pya.DBox(0, bottom, sheet.right, top).to_itype(layout.dbu))
+    actives = pya.Region(sheet.cell.begin_shapes_rec(layout.layer(*LAYERS["activ"]))) & band
+    clear = actives.bbox().right * layout.dbu + 2.0
+    if clear + 3 * step > sheet.right:
+        raise ValueError(f"soplar_st: the offset resistor does not fit beside the tail row ({clear:.2f} + 3 x {step:.2f} > {sheet.right:.2f})")
+    start = round((clear + sheet.right - 3 * step) / 2, 1)
+    middle = round((bottom + top) / 2, 1)
+    heads = []
+    for n in range(3):
+        turn = pya.DTrans(pya.DTrans.R90, pya.DVector(start + (n + 0.5) * step + body.center().y,
+                                                      middle - body.center().x))
+        sheet.place(offset["kind"], params, turn.disp.x, turn.disp.y, turned=True)
+        heads.append(sorted((turn * shape.dbbox() for shape in cell.each_shape(layout.layer(*LAYERS["m1"]))),
+                            key=lambda box: box.left))
+    for head in heads[0] + heads[2]:
+        sheet.wire("m1", head.center().x, head.center().y, head.center().x, bottom)
+    (first, last), reach = heads[1], offset["w"] / 4
+    link(sheet, offset["nets"][1], first, middle + reach)
+    link(sheet, offset["nets"][0], last, middle - reach)
+
     finish(sheet, channels, min(sheet.strap_x.values()) - PITCH, ["inp", "inn", "vdd", "vss"])
 
     # ports

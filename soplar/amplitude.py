@@ -2,6 +2,7 @@
 error-free amplitude on 32-bit bursts."""
 
 import argparse
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -130,6 +131,10 @@ def main(argv=None):
             print(f"pulse_mv = {depth * 1e3:.3f}")
             print(f"errors = {errors}")
         else:
+            # the transistor bisection takes about an hour of burst runs in series, and its only
+            # figure is the comparison with the model, so it waits for the model
+            if importlib.util.find_spec("soplar.model") is None:
+                raise RunError("the link model (soplar/model.py) is not built, so error_pct can't be computed")
             least, runs = bisect(env)
             print(f"min_amp_mv = {least * 1e3:.3f}")
             print(f"transistor_runs = {len(runs)}")
