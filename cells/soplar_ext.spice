@@ -8,10 +8,10 @@ xmn out in vss vss sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd
 .ends
 
 * coupling capacitor and main inverter, four units so the layout can interleave them with the replica.
-* 1.5 pF, because the supply path through the inverter's own pmos cancels much of what it couples
+* 1.6 pF, because the supply path through the inverter's own pmos cancels much of what it couples
 .subckt soplar_ext_amp in gate out vdd vss
 * top plate on the gate keeps the bottom plate's substrate load on the shifter
-xcin gate in cap_cmim w=32u l=32u
+xcin gate in cap_cmim w=33u l=33u
 xu1 gate out vdd vss soplar_ext_unit
 xu2 gate out vdd vss soplar_ext_unit
 xu3 gate out vdd vss soplar_ext_unit
