@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 CORNER_BENCHES := link link8 delay droop ripple startup loop frontend reflection thresholds
 LINK_RUN := build/signoff/soplar.sim.link/spec/link/tt
 
-.PHONY: all build typical corners mismatch crossings sections test ci layout drc lvs pex rules model rtl clean
+.PHONY: all build typical corners mismatch crossings sections test ci layout png drc lvs pex rules model rtl clean
 
 all: build
 
@@ -70,8 +70,21 @@ ci:
 PDK_ROOT ?= /opt/pdk
 CORE := signoff/core.toml
 
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/soplar_core.py
+LAYOUT_GDS := build/layout/soplar_ext.gds build/layout/soplar_st.gds build/layout/soplar_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/soplar_core.py cells/soplar_ext.spice cells/soplar_st.spice cells/soplar_core.spice
+	$(KLAYOUT) -r layout/soplar_core.py
+
+# the committed picture of the drawn core, made by layout/render.py; the hidden layers carry
+# the PCells' name texts
+png: doc/layout.png
+
+doc/layout.png: $(LAYOUT_GDS) layout/render.py
+	$(KLAYOUT) -rd gds=build/layout/soplar_core.gds -rd cell=soplar_core -rd png=$@ \
+	  -rd width=1000 -rd height=480 -rd hide=63,31,40,51,52 -rd pdk_root=$(PDK_ROOT) -r layout/render.py
 
 drc lvs: layout
 	$(SIGNOFF) run $(CORE) --only $@

@@ -10,13 +10,13 @@ vsup src_set 0 dc {vdd}
 
 .options method=gear reltol=1e-4
 .control
-* the tails are copies of the bias diode, whose saturation voltage stands for theirs, because
-* the drawn cells' devices lose their names in extraction
-save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) v(xnear.xrx.xcore.xst.tail) @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+* extraction renames the drawn cells' devices, so the tails' saturation voltages are read from
+* their copies in the bias block
+save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) v(xnear.xrx.xcore.xst.tail) @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss] @n.xnear.xrx.xbias.xmsmon.nsg13_lv_nmos[vdss]
 tran 20p 700n 0 20p
 meas tran pin_idle_v avg v(pin) from=200n to=290n
 let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
-let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xnear.xrx.xbias.xmsmon.nsg13_lv_nmos[vdss]
 meas tran ext_tail_margin_v min ext_margin from=290n to=650n
 meas tran st_tail_margin_v min st_margin from=290n to=650n
 set wr_singlescale

@@ -7,7 +7,8 @@ xdec rx_buf data valid locked miss soplar_bench_dec
 set rxpin = pin
 set ext_tail = xnear.xrx.xcore.xext.tail
 set st_tail = xnear.xrx.xcore.xst.tail
-set unit_vdss = @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+set ext_vdss = @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+set st_vdss = @n.xnear.xrx.xbias.xmsmon.nsg13_lv_nmos[vdss]
 set stop = 2400n
 set frame_end = 2200n
 set waveform = link20.dat

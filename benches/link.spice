@@ -1,7 +1,8 @@
 * link run shared by the link decks: the far node transmits a frame and the node whose
 * supply is $rxpin receives it; each deck feeds the decoder from that node and names its tails.
-* Both tails are copies of the bias diode, whose saturation voltage stands for theirs, because the
-* drawn cells' devices lose their names in extraction.
+* The drawn cells' devices lose their names in extraction, so each tail's saturation voltage is
+* read from its copy in the bias block: the reference diode for the extractor, the monitor unit
+* for the Schmitt trigger.
 .include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include cells/soplar.spice
@@ -12,13 +13,13 @@
 vsup src_set 0 dc {vdd}
 
 .control
-save v(src) v($rxpin) v(data) v(valid) v(miss) v(locked) v($ext_tail) v($st_tail) $unit_vdss
+save v(src) v($rxpin) v(data) v(valid) v(miss) v(locked) v($ext_tail) v($st_tail) $ext_vdss $st_vdss
 tran 50p $stop 0 50p
 meas tran pin_idle_v avg v($rxpin) from=150n to=200n
 meas tran pin_dip_v min v($rxpin) from=200n to=$frame_end
 let pulse_mv = (pin_idle_v - pin_dip_v) * 1000
-let ext_margin = v($ext_tail) - $unit_vdss
-let st_margin = v($st_tail) - $unit_vdss
+let ext_margin = v($ext_tail) - $ext_vdss
+let st_margin = v($st_tail) - $st_vdss
 meas tran ext_tail_margin_v min ext_margin from=200n to=$frame_end
 meas tran st_tail_margin_v min st_margin from=200n to=$frame_end
 print pulse_mv

@@ -15,7 +15,8 @@ xdec rx_buf_mid data valid locked miss soplar_bench_dec
 set rxpin = sec8
 set ext_tail = xmid.xrx.xcore.xext.tail
 set st_tail = xmid.xrx.xcore.xst.tail
-set unit_vdss = @n.xmid.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+set ext_vdss = @n.xmid.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
+set st_vdss = @n.xmid.xrx.xbias.xmsmon.nsg13_lv_nmos[vdss]
 set stop = 2400n
 set frame_end = 2200n
 set waveform = link20.dat

@@ -1,47 +1,25 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and fix. Figures come from the schematic, from
-``signoff sim signoff/soplar.toml BENCH --corner tt`` or from the block's own bench at tt, unless a
-note names the whole ``signoff run`` of 2026-12-23.
-
-Extractor
----------
-
-Front-end gain of 1.25 with a 60 fF feedback capacitor
-   The first cut set the pulse gain by ``C_in`` over a 60 fF ``C_f``, expecting about 2.8. The
-   inverter's own gain at 150 MHz is only about 10, so the loop gain was near 1 and the closed
-   loop gave half the ratio. ``C_f`` went down to 17 fF (3.3 um square) and rhigh up to 100 um
-   to keep the corner near 30 MHz; ``fe_gain`` is 2.56 and the chain gain 9.0.
-
-Pair tail at the edge of saturation
-   The extractor tail's least Vds - Vdsat during received pulses is -3 mV at tt, -63 mV at
-   ss_cold and -85 mV at ss_hot (``ext_tail_margin_v`` in ``link``, whole ``signoff run`` of
-   2026-12-23, schematic). The replica output, and with it the tail, drops by m times the pin
-   dip. The link still decodes at every corner. Still open: the fix (a wider bias unit or a
-   lower pair Vgs) belongs to closing the corners.
-
-Front-end gain below 2.5 at ss_cold and ff_hot
-   ``fe_gain`` is 2.31 at ss_cold and 2.43 at ff_hot (2.56 at tt, 2.58 at ss_hot), from the
-   same run. The inverter's own pulse gain at the slow and the hot fast corner is too low for
-   the 17 fF feedback capacitor to set the gain by the ratio alone. Still open, first attempt.
-
-Second output pulse at the eighth section
-   At ss_cold the node eight sections from the source sees 214 mV pulses and gives a second
-   output pulse, about 15 ns wide, some 14 ns after each real one (``link8`` at ss_cold,
-   ``receiver.dat``). That falls at the edge of the decoder's two-cycle blanking, so the frame is
-   lost (32 errors, also at ss_hot). At tt and ff_hot the row is met. The cause is the front
-   end's recovery from a dip that takes the supply to 0.87 V, not the source reflection that
-   the blanking was made for. Still open, first attempt.
-
-Untrimmed offset above its budget
-   The ripple mismatch run gives a standard deviation of 7.2 mV between the main inverter and
-   the replica, about 2.8 mV at the pin, against the 4 mV three-sigma budget. The replica's
-   short NMOS (0.8 um by 0.13 um, chosen for the trip point's headroom) dominates. Still open
-   for the mismatch work; the ten samples receive without error.
+Failures met while designing, with their cause and fix. Unless a note says otherwise, figures
+come from ``signoff sim signoff/soplar.toml BENCH --corner CORNER``. Runs made before the core
+was drawn are marked schematic; later ones simulate the extracted ``soplar_ext`` and
+``soplar_st``. Scratch decks, which are not kept in the project, are named as such.
 
 Transmitter
 -----------
+
+Pulse 45 to 85% above its specified size
+   The 110 ohm sink resistor gave 73.6 mV at the near-end pin at tt and 58.1 mV at ss_hot
+   (``link``, schematic), against 40 mV at the weakest corner. ``blk_tx`` at the four corners
+   showed 7.2 mA at ss_hot, so the resistor went to 12.6 um (about 170 ohm): ``blk_tx`` then
+   gives 5.1 mA and 40.1 mV at the near pin at ss_hot, and ``link`` 42.4 mV (extracted core).
+   A node next to the transmitter still sees 135 to 193 mV (``reflection``).
+
+Pulse width follows the corner
+   ``blk_tx`` gives 2.7 ns pulses at tt, 3.7 ns at ss_hot, 4.1 ns at ss_cold and 2.1 ns at
+   ff_hot: the threshold inverter and the Schmitt trigger behind the RC line add their own delay.
+   Not changed in this revision; the receiver's threshold is measured with its own 3 ns pulse.
 
 Slow threshold after the RC delay line
    A Schmitt trigger driven straight from the slow ramp lagged 1.3 ns and gave 4.7 to 4.9 ns
@@ -53,40 +31,187 @@ Rising and falling pulses of unequal width
    vdd down by 0.2 V and moves the threshold. Splitting the capacitor 40/60 between vdd and vss
    gave 2.91 and 2.96 ns.
 
+Level shifter
+-------------
+
+Divider ratio stepping inside the pulse band
+   In an AC scratch deck of the first shifter loaded by its coupling capacitor, k was 0.60 at
+   1 MHz and 0.95 at 300 MHz at ss_cold (0.62 and 0.95 at tt): the two diodes set the low
+   frequency ratio and the 36 um shunt capacitor the high one. After a large dip and its
+   reflection the shifter's output undershot by 20 mV and crept back over about 10 ns
+   (scratch deck: single node through 7.1 ohm, 180 mV dip, 126 mV bump 10 ns later, ss_cold),
+   which held the main inverter high and the Schmitt trigger set. An rppd of about 6 kohm
+   between the diodes lifts the low-frequency ratio to 0.80 to 0.87, and a 20 um shunt brings
+   the high-frequency ratio down to 0.87 to 0.89, so the step is a few percent.
+
+Receiver firing on the droop
+   The whole ``signoff run`` of the landed tree (2026-12-24) gave 2 stray edges in ``droop`` at
+   tt, ss_cold and ss_hot on the extracted core, and the receiver output stayed high from 327 to
+   508 ns, the whole falling edge of the droop. A DC sweep (scratch deck) gave the shifter's
+   k as 0.83 to 0.86 against the replica's own tracking of 0.58 to 0.61. On a ramp the coupling
+   capacitor then carries C_in (k_ls - k_trip) times the slope, which the feedback rhigh turns
+   into an offset of the main inverter. The scratch droop deck (single node, schematic) showed
+   33 mV on ``main - ref`` at tt and 49 mV at ss_cold, 65 to 107 mV between the pair outputs,
+   above the Schmitt trigger's 57 mV. A shorter feedback resistor or a smaller coupling
+   capacitor cut the ramp and the pulse gain almost alike (feedback rhigh from 33 to 12 um took
+   the ramp down 2.7 times and raised ``utp_pin_mv`` at ss_hot from 16.9 to 26.4 mV, schematic).
+   The shifter's output is now the tap of a 6 um and 9 um rppd string between the diodes, so k
+   is 0.57 to 0.58 at low frequency, within 0.03 of the replica at every corner, and a 27 um
+   shunt lifts it towards 0.9 above about 30 MHz, where the pulses are. The resistors, not the
+   diodes, set the low-frequency k, so it holds over the corners. The scratch droop deck now
+   gives 8 to 31 mV between the pair outputs, and ``droop`` has no edge at any corner
+   (extracted). The same single-node deck with a 180 mV dip and its reflection releases at the
+   same time as before (31.7 ns at ss_cold against 32.3 ns), so the tail that the resistor was
+   first added against did not come back.
+
+Ripple caught after a pulse at ss_cold
+   Two first versions of the change met ``droop`` but gave 4 edges in ``ripple`` at ss_cold,
+   extracted: one untapped with a 1 um rppd and a 40 um shunt, and the tapped one with a 30 um
+   shunt. In a copy of the ripple deck with the marker moved earlier (tapped, 30 um), the
+   ripple alone swung the pair outputs by 61 mV at ss_cold against a threshold near 66 mV, and
+   with the ripple off the marker pulse left a 20 mV overshoot 20 ns later. Together they fired
+   a second pulse 27 ns after each marker. An AC scratch deck put the shunt's boost near 50 MHz
+   at ss_cold. A 27 um shunt lowers it, and the Schmitt trigger's thresholds now rise when cold
+   (below), which met ``ripple`` at every corner.
+
+Extractor
+---------
+
+Offset from the unit inverter
+   The first unit's 0.8 um by 0.13 um NMOS gave about 12 mV of threshold sigma, and 16
+   mismatch samples gave 24.8 mV of sigma at the pair outputs. The unit is now 1.2 um by 1 um
+   NMOS and 4 um by 0.35 um PMOS (1.8 mV of trip-point sigma by Pelgrom's law on the kit's
+   3.9 and 2.2 mV um coefficients) and the pair 16 um by 0.5 um. ``thresholds`` over 20
+   samples at tt gave 0.84 mV of sigma at the pin (schematic, before the last threshold trim).
+
+Tail out of saturation
+   The first pair (2 um by 0.5 um at 20 uA) needed 0.47 V of Vgs at ss_cold, which left its tail
+   74 mV below saturation at the new unit's 0.53 V trip point (scratch operating-point deck).
+   The pair now runs in weak inversion (16 um by 0.5 um, 0.34 V) and the tail units are
+   10 um by 1 um; ``delay`` gives 19 mV of margin at ss_cold on the extracted core.
+
+PMOS pair tried and dropped
+   A PMOS pair would let the inverter lean towards its NMOS, where the trip point tracks the
+   supply less and the coupling capacitor's signal is not cancelled by the inverter's own PMOS,
+   and the pulse gain of the front end rose from about 1.5 to 3 (``frontend``, schematic). The
+   kit's PMOS threshold near 0.5 V at ss, -20 C left the tail 55 mV out of saturation at
+   1.08 V (scratch operating-point deck), so the NMOS pair stayed and the coupling capacitor
+   grew instead (33 um).
+
+Pair outputs slow after a large dip
+   With diode and source loads, the side that turns off rises to vdd, and the pulse after a
+   reflection found ``outp - outn`` still at 0.3 to 0.5 V at ss_cold ten nanoseconds later
+   (scratch single-node deck). A 100 um rppd between ``outp`` and ``outn`` bounds the swing to
+   the source current over it. The pair's pulse gain fell from about 3 to 1.4, which the
+   coupling capacitor and the Schmitt trigger's thresholds take up.
+
+Gain lost to the drawn core
+   The extraction adds 19 fF on the inverter input, 23 fF on its output and 28 fF on each latch
+   node of the Schmitt trigger. With the schematic's sizes the pin-referred threshold went from
+   22.4 to 32.1 mV at ss_hot and the front-end gain from 2.62 to 2.38 at ff_hot. The coupling
+   capacitor went from 28 to 33 um, the feedback rhigh from 30 to 33 um and the Schmitt
+   trigger's offset resistor from 3.7 to 2.2 um,
+   after which ``thresholds`` gives 14.3 to 23.5 mV and ``frontend`` 2.60 to 3.38.
+
 Schmitt trigger
 ---------------
 
-Slow first cut
-   4u by 0.5u input devices loaded the 40 kohm sources with up to 20 fF (2.45 ns delay). A
-   3u by 0.3u pair with minimum-length loads and a 2x output mirror gave 1.34 ns.
+Offset and drift of the first cut
+   The first cut's minimum-length loads gave 6.8 mV of threshold sigma, and its thresholds rose
+   from 110 to 149 mV between ss_cold and ff_hot. The trigger now has a 2:4 pair of 7 um by
+   0.5 um units, an rhigh resistor under the inp side, and 2 um by 0.18 um load units with
+   5 kohm of rppd in each source; its static thresholds stay within 56 to 63 mV
+   (``thresholds``, extracted).
 
-Small pulses lost to gate-drain coupling
-   The latch swing coupled back through the input devices into the 40 kohm sources and cut a
-   150 mV input below threshold. Half-size neutralising devices cross-connected to the latch
-   nodes cancel it.
+Thresholds fixed while the gain falls with temperature
+   With the tapped shifter and a 25 um shunt, ``thresholds`` gave 16.7 mV at ss_cold and 26.0 mV
+   at ss_hot (extracted), a ratio of 1.56 between two corners that differ only in temperature.
+   The ripple wants about 16 mV or more at ss_cold and the row allows 24 mV at most, a ratio of
+   1.5, so no single gain met both. The Schmitt trigger's tail line now comes from its own
+   reference, a quarter-unit current into a tail unit over about 16 kohm of rhigh. The tail
+   units then carry more current when cold and less when hot, and ``st_utp_mv`` went from 79.8
+   at ss_cold to 59.8 at ss_hot (25 um shunt, extracted), where it had risen from 57.6 to 62.5
+   before. The pin-referred spread fell to 1.32, and the 27 um shunt then placed it inside the
+   window. The tail margin rows read the tail's saturation voltage from a quarter-width monitor
+   unit on the same line.
 
-Decoder and benches
--------------------
+Slow release
+   The degenerated latch lets go 6 to 7 ns after its input falls through the lower threshold,
+   where the first cut took about 1 ns (block bench at the four corners). The lower threshold
+   was raised to 0.9 of the upper one, so the trigger lets go earlier on the decay after a
+   large dip; this is the main reason the reflection still catches the next pulse at tt and
+   ss_cold.
+
+Reflection from the source end
+------------------------------
+
+Second output pulse at nodes away from the source
+   Every node but the near end sees each dip a second time as a bump about 0.7 of its height,
+   d ns later at section d, reflected from the 8.3 ohm source end. The high-pass front end turns
+   the bump's trailing edge into a dip-direction signal, and the receiver gives a second pulse.
+   The first circuit's notes blamed the recovery from the dip itself. In a single-node scratch
+   deck with a 180 mV dip and a 126 mV bump 10 ns later, ``main - ref`` swings from -0.4 V to
+   +0.15 V at the bump's trailing edge, and the second pulse starts there. The decoder now accepts only
+   pulses in the half-bit or bit window after the last accepted one, timed on both clock edges,
+   so a second pulse up to 18.75 ns after a real one is ignored.
+
+Receiver still high when the next pulse arrives
+   The row ``reflection_recovery`` puts a third node at the far end, beside the transmitter, and
+   sends edges 25 and 50 ns apart. Three attempts were made to bring the output low before the
+   next real pulse at tt and ss_cold; all three are recorded with their figures.
+
+   1. Differential clamp and compensated shifter (with the first Schmitt trigger): released at
+      22.8 ns at tt, but three pulses lost at ss_cold (release 31 ns). ``reflection``,
+      schematic.
+   2. Feedback resistor split into rhigh and rppd halves, to cut the temperature and process
+      spread of the high-pass corner: release 27.5 ns at tt and 32.5 ns at ss_cold, one and
+      three pulses lost. ``reflection``, schematic.
+   3. Upper and lower thresholds of the redesigned Schmitt trigger brought to a ratio of 0.9:
+      release 29.3 ns at tt and 33.6 ns at ss_cold, three pulses lost at each. ``reflection``,
+      schematic.
+
+   The best figure at the committed sizes is given in the README. The causes seen in the
+   waveforms are the high-pass tail after the bump (about 0.1 V on ``main - ref`` for 10 ns)
+   and the Schmitt trigger's slow release; a shorter high-pass time constant would cut the
+   first but costs the front-end gain and the droop margin at the slow corners.
+
+Benches
+-------
+
+Inner names lost in extraction
+   The drawn cells' devices are renumbered by the extraction, so ``@n...xmt1...[vdss]`` no
+   longer exists. The extractor's tail units are copies of the bias diode at the same current,
+   so the decks take the diode's saturation voltage (``xbias.xmref``) in place of the tail's.
+   The Schmitt trigger's tail runs at its own, temperature-dependent current, so the bias block
+   carries a quarter-width unit at the same current density (``xbias.xmsmon``) for its margin.
+
+Variables in device names
+   ngspice does not expand ``$node.xrx...`` inside a vector name, so the shared link body takes
+   each full name from the deck that includes it.
+
+Extracted runs are slower
+   A link run takes about 15 minutes with the extracted core against 7 minutes with the first
+   schematic, and the reflection bench 1.7 minutes against 1 minute with the new schematic.
+
+Decoder and co-simulation
+-------------------------
 
 Co-simulation cannot be restarted
    An operating point, a parameter change and a reset before the transient left Icarus with
-   "This VVP simulation has already run". The benches with the decoder now run one transient
-   only, and the bench supply has a remote sense (an integrator frozen by a 1 F hold) that lifts
-   the source by the idle drop at the operating point.
+   "This VVP simulation has already run". The benches with the decoder run one transient only,
+   and the bench supply has a remote sense (an integrator frozen by a 1 F hold) that lifts the
+   source by the idle drop at the operating point.
 
 Icarus time reversal
    With a 1 ps time unit, every rejected ngspice step of up to 10 ps was reported as a time
-   reversal, which voids the run. The wrapper now has a 100 ps precision, above the 50 ps
-   largest step; the clock comes from ngspice, so only the moment an input is seen is rounded.
+   reversal, which voids the run. The wrapper has a 100 ps precision, above the 50 ps largest
+   step; the clock comes from ngspice, so only the moment an input is seen is rounded.
 
-Start-up pin level
-   The start-up bench prints ``pin_idle_v`` = 1.133 V at tt near the marker, 1.1 us after the
-   ramp: the pin is still creeping up through the terminations' 700 ns time constant. The
-   receiver has settled 55 ns after the ramp, and the marker is received.
-
-RATE = 40 blanking
-   At 40 Mb/s a false pulse 11 ns after a real one is 3.5 half-cycle units, inside the half-bit
-   window (3 to 5), so the blanking does not cover it. The stretch link at 40 Mb/s decodes at tt.
+Reflection rejected only to 18.75 ns
+   Both ends of an interval land on a 3.125 ns grid, so a real half bit can measure 7 units and
+   so can a pulse 19 ns after a real one. The windows (7 to 9 and 15 to 17 units) reject every
+   pulse up to 18.75 ns; an Icarus sweep outside the project lost frames with reflections at
+   19 ns.
 
 Reset never applied in the first sanity bench
    ``rst_n`` was set low where it was declared, which gives no falling edge, so the

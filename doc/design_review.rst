@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases through it by reading and arithmetic. The findings that held are kept below with the fix
 and the run that covers each. "Covered" names a run that exists in the project now; "later"
 names the work that will cover it, and the matching row stays in ``signoff/pending`` until then.
-Figures quoted here come from the schematic, in the whole ``signoff run signoff/soplar.toml`` that
-``.ci/run`` made on 2026-12-23.
+The first two tables quote the schematic of the first circuit, from the whole ``signoff run``
+of 2026-12-23; the third quotes the reworked circuit with its drawn core extracted, from the
+runs it names.
 
 Findings of the first review
 ----------------------------
@@ -37,7 +38,8 @@ Findings of the first review
      - Pair loads are a PMOS diode with a mirror source beside it carrying two thirds of the
        side's current (pair gain 3.5 at tt). Gains are budgeted as pulse responses.
      - Covered: ``frontend`` prints ``fe_gain`` and ``pair_gain`` at every corner (row
-       ``frontend_gain``). Later: the crossings.
+       ``frontend_gain``), and ``make crossings`` runs it at the crossings. The pair's loads
+       now carry half the side's current beside a clamp resistor (finding C2).
    * - R3
      - The UTP window was narrower than the chain-gain spread times the trigger's drift, so
        no threshold met both the ripple floor at ss_cold and the 40 mV ceiling at ff_hot.
@@ -45,13 +47,15 @@ Findings of the first review
      - Retention 0.75 and a 4 mV offset budget widen the window to about 12 to 24 mV. The
        Schmitt tail shares the extractor's bias. The front-end gain is set by the ratio of
        ``C_in`` to a feedback cap_cmim.
-     - Later: the model's UTP and LTP at every corner, and ``ber``.
+     - Covered: ``thresholds`` prints the pin-referred UTP and LTP at every corner (row
+       ``utp_pin``). Later: the model's ``ber``.
    * - R4
      - With k = 0.2 and a PMOS-heavy inverter, the coupling path and the inverter's own PMOS
        gate capacitance to vdd cancel, leaving about 0.12 of the pin dip at the input.
      - medium
-     - Level shifter with a strong PMOS on top and a cap_cmim across it (k = 0.88 at pulse
-       frequencies at tt), its output impedance far below ``C_in``'s reactance at 300 MHz.
+     - Level shifter with a wide PMOS diode on top, an rppd between the diodes and a cap_cmim
+       across the PMOS, whose ratio matches the resistive one, so k stays near 0.85 from low
+       frequency to 300 MHz (``k_ls`` 0.81 to 0.87 for a 3 ns pulse).
      - Covered: ``frontend`` prints ``k_ls`` and ``g_in``.
    * - R5
      - The droop edge leaves a plateau after the high-pass filter that the UTP floor omitted,
@@ -59,16 +63,17 @@ Findings of the first review
      - medium
      - High-pass corner 20 MHz least; the droop source is pre-compensated so that the pin sees
        150 mV with 200 ns edges; the bench prints depth and slope.
-     - Covered: ``droop`` at every corner (148 mV, 0.74 mV/ns at tt). Later: droop over the
-       mismatch samples.
+     - Covered: ``droop`` at every corner (148 mV, 0.74 mV/ns at tt), and ``make mismatch``
+       runs it over the ten mismatch samples.
    * - R6
      - A receiver that cannot hear a pulse passes droop, ripple, mismatch and start-up, because
        a silent output has no transitions.
      - medium
      - Two marker pulses end each droop and ripple run, one ends start-up; a marker without
        exactly one output pulse counts as a failure.
-     - Covered: pytest case with a flat trace through the markers. Later: the planted fault
-       that grounds the extractor's tail bias.
+     - Covered: pytest case with a flat trace through the markers, and the planted fault
+       ``ext_tail_grounded`` (the extractor's tail bias on vss), which ``droop`` must catch at
+       every corner.
    * - R7
      - Start-up timed from the pin reaching 95% of vdd measured the terminations' 700 ns creep.
      - medium
@@ -82,8 +87,8 @@ Findings of the first review
      - medium
      - The bench supply has a remote sense that lifts the source by the idle drop, so the pin
        idles at vdd (``pin_idle_v``); every stack is budgeted at 1.035 V.
-     - Covered: ``link`` and ``delay`` print ``pin_idle_v`` and both tails' least Vds - Vdsat.
-       The extractor tail sits at about 0 at tt, so this finding is still open at ss_cold.
+     - Covered: ``link`` and ``delay`` print ``pin_idle_v`` and both tails' least Vds - Vdsat;
+       rows ``ext_tail_margin`` and ``st_tail_margin`` (finding C5).
    * - R9
      - The sensitivity bisection ran about eight link-sized runs in series.
      - medium
@@ -109,19 +114,18 @@ Cases of the second review
        later and gives a second output pulse, which a decoder treating short intervals as
        errors never locks through.
      - high
-     - The decoder ignores any pulse within two clock cycles (12.5 to 18.75 ns) of the last
-       accepted one, at 20 Mb/s on one clock edge; a half bit is three cycles or more.
-     - Covered: row ``link_section8`` (receiver at the eighth section, every corner). Met at tt
-       and ff_hot; at ss_cold and ss_hot that node gives a second output pulse of another
-       cause (see the design notes), so the row stays in ``signoff/pending``.
+     - The decoder accepts a pulse only in the half-bit or bit window after the last accepted
+       one, timed on both clock edges, which rejects any pulse up to 18.75 ns after a real one
+       (the two-cycle blanking of the first circuit held only to 12.5 ns).
+     - Row ``link_section8`` at every corner and row ``reflection_recovery``; see finding C2.
    * - 2
      - With k = 0.85 and m = 0.6 the coupling leaves little signal, and capacitance from the
        gate to ground subtracts more, so the open-loop inverter would need a pulse gain near 17.
      - medium
      - The front end is a capacitive amplifier: its pulse gain is set by ``C_in`` over the
        feedback cap_cmim beside rhigh, and the shifter's PMOS diode is shunted by a cap_cmim.
-     - Covered: row ``frontend_gain`` (2.5 least, every corner). Met at tt and ss_hot; 2.31 at
-       ss_cold and 2.43 at ff_hot, so the row stays in ``signoff/pending``.
+     - Row ``frontend_gain`` (2.5 least, every corner), now met on the extracted core; see
+       finding C4.
    * - 3
      - The link, delay, droop and ripple rows must hold with the extracted core, but the
        configuration of kind models simulates the schematic, so a core whose parasitics add
@@ -130,4 +134,70 @@ Cases of the second review
      - ``signoff/core.toml`` (kind analog) will run ``link``, ``delay``, ``droop``, ``ripple``
        and ``ripple_mismatch`` with the extracted ``soplar_core`` inside the schematic macro,
        at the same corners and limits.
-     - Later: the drawn core. The rows are in ``signoff/pending`` until then.
+     - Covered: ``soplar_ext`` and ``soplar_st`` are drawn, and ``signoff/soplar.toml`` gives them
+       their layouts, so every bench there, ``link``, ``delay``, ``droop``, ``ripple`` and
+       ``ripple_mismatch`` included, simulates the extracted cells. ``signoff/core.toml`` holds
+       DRC, LVS, extraction and the ``core_delay_ns`` row on the core alone.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists, benches and waveforms, and its benches were run at the
+four corners and at crossings outside them, with a copy whose transmitter gave the specified
+pulse. Six findings held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The 110 ohm sink resistor gave 58 to 74 mV at the near-end pin, where the specification
+       sizes it for 40 mV at the weakest corner, so every row was met at a larger pulse than
+       specified.
+     - high
+     - The resistor is about 170 ohm (12.6 um of rppd): 40 to 44 mV at ss_hot.
+     - Rows ``pulse_least`` (40 mV least, every corner) and ``pulse_most`` (44 mV most at
+       ss_hot) on ``link``.
+   * - C2
+     - At the eighth section the reflection of each dip from the source end returns as a bump;
+       its trailing edge gives a second output pulse that can cover the next real one. The
+       first notes gave the wrong cause.
+     - high
+     - Decoder windows timed on both clock edges; compensated level shifter and a clamp across
+       the pair outputs, so the receiver recovers faster. The output is still high 25 ns after
+       the largest dips at tt and ss_cold: three attempts are recorded in the design notes.
+     - Row ``link_section8`` (every corner), own row ``reflection_recovery`` (node beside the
+       transmitter), and the recorded ``make sections`` run at sections 2, 5 and 10.
+   * - C3
+     - The unit inverter's small NMOS left about 25 mV of sigma at the pair outputs, 8.4 mV at
+       three sigma at the pin against 4 mV.
+     - high
+     - Unit, pair and Schmitt trigger sized from Pelgrom's law on the kit's coefficients; the
+       Schmitt trigger's load units have source resistors.
+     - Own row ``utp_pin_sigma``: sigma of ``thresholds`` over 20 fixed-seed samples at tt,
+       1.33 mV most.
+   * - C4
+     - The chain gain for a 40 mV pulse ran from 6.3 at ff_hot to 11 at ss_cold, so the
+       pin-referred threshold at ff_hot reached 25 to 30 mV against a 24 mV ceiling.
+     - high
+     - The Schmitt trigger's thresholds are held within about 12% over the corners by an rhigh
+       drop against a current ratio, and the coupling capacitor sets the front-end gain.
+     - Own row ``utp_pin`` (24 mV most, every corner) on the ``thresholds`` bisection; row
+       ``frontend_gain``.
+   * - C5
+     - The extractor's tail sat below saturation at ss_cold at idle and during pulses, and the
+       Schmitt trigger's tail reached it at ss, 85 C with fast passives.
+     - medium
+     - Pair in weak inversion (16 um by 0.5 um) and 10 um by 1 um tail units.
+     - Own rows ``ext_tail_margin`` and ``st_tail_margin`` (0 least, every corner) on
+       ``delay``; ``make crossings``.
+   * - C6
+     - The three link decks repeated one body.
+     - low
+     - ``benches/link.spice`` holds the shared body; each deck names its receiving node.
+     - Read.
