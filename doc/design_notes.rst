@@ -135,6 +135,15 @@ Thresholds fixed while the gain falls with temperature
    window. The tail margin rows read the tail's saturation voltage from a quarter-width monitor
    unit on the same line.
 
+Schmitt tail out of saturation when cold
+   With 12 um of rhigh under the reference the tail units carried 14.5 uA at ss_cold, and a
+   scratch deck with a 42 mV dip (schematic core) took the tail's own Vds - Vdsat to -10 mV,
+   while the monitor unit read +1.4 mV. The monitor reads 8 to 12 mV less Vdsat than the tail
+   unit, so ``st_tail_margin`` overstates the margin by about that much. The rhigh went to
+   9 um, which gives 10.2 uA and +21 mV on the tail unit in the same deck. ``thresholds`` then
+   gives 16.0 to 22.6 mV and ``ripple`` has no edge at the four corners (``signoff sim`` of both,
+   extracted, 2026-12-24).
+
 Slow release
    The degenerated latch lets go 6 to 7 ns after its input falls through the lower threshold,
    where the first cut took about 1 ns (block bench at the four corners). The lower threshold

@@ -201,3 +201,57 @@ pulse. Six findings held.
      - low
      - ``benches/link.spice`` holds the shared body; each deck names its receiving node.
      - Read.
+
+Review of the tapped shifter and the Schmitt reference
+------------------------------------------------------
+
+The tapped level shifter and the Schmitt trigger's own tail reference change the plan's front
+end (finding R4 no longer holds: k is 0.57 to 0.58 at low frequency and rises through the pulse
+band). A reviewer with no part in the change worked cases through it with scratch decks on the
+extracted core from the run that it names, with the Schmitt reference at 12 um of rhigh. Five
+findings held. Link, link8 and droop at the crossings, mismatch away from tt, noise and the
+model were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The lower pulse gain raises every offset referred to the pin: 20 samples at tt gave
+       1.37 mV of threshold sigma against 1.33, where the previous tree gave 0.99 mV.
+     - high
+     - None yet. The trim to 9 um gave 1.40 mV.
+     - Own row ``utp_pin_sigma``, listed in ``signoff/pending``.
+   * - T2
+     - The step in k inside the pulse band (0.68 at 30 MHz, 0.83 at 100 MHz at tt) lets the
+       shifter undershoot by 21.5 mV after a 180 mV dip and its reflection at ss_cold, against
+       11.3 mV before, and ``reflection`` now loses 3 pulses at ss_hot as well.
+     - high
+     - None yet. Moving the step below 10 MHz needs the droop checked again.
+     - Own row ``reflection_recovery`` and row ``link_section8``, listed in
+       ``signoff/pending``.
+   * - T3
+     - With 12 um of rhigh the Schmitt tail carried 14.5 uA at ss_cold and its Vds - Vdsat
+       reached -10 mV under a 42 mV dip, while the monitor unit read +1.4 mV, because the
+       monitor reads 8 to 12 mV less Vdsat than the tail unit at every corner.
+     - medium
+     - Degeneration cut to 9 um: the same scratch deck gives +21 mV on the tail unit itself
+       (schematic core) at 10.2 uA. The monitor's offset is not corrected.
+     - Own row ``st_tail_margin`` reads the monitor, so it overstates the margin by about
+       10 mV.
+   * - T4
+     - ``utp_pin_mv`` at the crossing ff_hot_low reached 24.28 mV against 24 mV.
+     - medium
+     - The trim to 9 um lowered the thresholds at the four corners by 0.7 to 2.1 mV; the
+       crossing was not run again.
+     - ``make crossings``, not run after the trim.
+   * - T5
+     - The comments gave k near 0.9 above 30 MHz and a 10 uA tail at 27 C.
+     - low
+     - Comments corrected.
+     - Read.

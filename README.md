@@ -26,51 +26,48 @@ SystemVerilog decoder recovers the bits from the pulse spacing.
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet), from the whole
-`signoff run signoff/soplar.toml` that `.ci/run` made in a clean clone on 2026-12-23. Limits
-are the specification's; rows marked "own" are the project's own. The verdict of that run was
-not a sign-off: everything it left unmet is listed in `signoff/pending`.
+Every figure below is from the whole `signoff run signoff/soplar.toml` that `.ci/run` made in a
+clean clone on 2026-12-24 (commit "Tap the level shifter..."). The extractor and the Schmitt
+trigger are simulated as extracted from their drawn layout; the transmitter, level shifter and
+bias are schematics. Limits are the specification's; rows marked "own" are the project's own.
+The run's last line was `SIGNOFF OPEN`, which is not a sign-off: everything that it left unmet
+is listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | link_typical, link | 0 bit errors | 0 | 0 | 0 | 0 |
-| delay | 8 ns at most | 0.99 ns | 1.49 ns | 1.62 ns | 0.88 ns |
+| delay | 8 ns at most | 2.10 ns | 2.67 ns | 3.48 ns | 2.01 ns |
 | droop | 0 edges | 0 | 0 | 0 | 0 |
 | ripple | 0 edges | 0 | 0 | 0 | 0 |
 | ripple_mismatch | 0 edges, 10 samples at tt | 0 in every sample | | | |
-| rx_current | 400 uA at most, tt | 248 uA | | | |
-| loop_stability | 45 deg least | 129 deg | 129 deg | 128 deg | 123 deg |
-| startup | 1000 ns at most | 55 ns | 214 ns | 114 ns | 6 ns |
-| link_section8 (own) | 0 bit errors | 0 | 32 (open) | 32 (open) | 0 |
-| frontend_gain (own) | 2.5 least | 2.56 | 2.31 (open) | 2.58 | 2.43 (open) |
+| rx_current | 400 uA at most, tt | 270 uA | | | |
+| loop_stability | 45 deg least | 98 deg | 101 deg | 97 deg | 95 deg |
+| startup | 1000 ns at most | 71 ns | 245 ns | 140 ns | 37 ns |
+| pulse_least, pulse_most (own) | 40 mV least, 44 mV most at ss_hot | 52.7 mV | 44.3 mV | 42.7 mV | 59.0 mV |
+| utp_pin (own) | 24 mV most | 16.3 mV | 16.0 mV | 22.6 mV | 22.4 mV |
+| utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 1.40 mV (open) | | | |
+| frontend_gain (own) | 2.5 least | 3.08 | 3.46 | 2.74 | 2.30 (open) |
+| ext_tail_margin (own) | 0 V least | 126 mV | 10 mV | 45 mV | 265 mV |
+| st_tail_margin (own) | 0 V least | 245 mV | 38 mV | 121 mV | 469 mV |
+| link_section8 (own) | 0 bit errors | 28 (open) | 28 (open) | 28 (open) | 0 |
+| reflection_recovery (own) | 0 lost pulses | 3 (open) | 3 (open) | 3 (open) | 0 |
 | link_40m (stretch) | 0 bit errors, tt | 0 | | | |
-| link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 32 |
-| ber | log10 BER below -9 | model not built | | | |
-| model_agreement | 25% at most, tt | transistors alone: 22.8 mV least error-free amplitude | | | |
-| decoder rows | logic | not built yet | | | |
+| link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 34 |
+| ber, model_agreement | model | not built | | | |
+| decoder rows | logic | not built | | | |
 
-The pin saw 73.6 mV pulses in `link` at tt (58.1 mV at ss_hot, the weakest corner), 148 mV
-droops with 0.74 mV/ns edges, and 5.0 mV of ripple. In the ten mismatch samples the main
-inverter sits 7.2 mV (one sigma) from the replica, about 2.8 mV referred to the pin through the
-front-end gain; that is above the plan's offset budget, and is the next work on the front end.
+The Schmitt tail margin is read from a monitor unit in the bias block, which a scratch deck
+showed to read 8 to 12 mV less saturation voltage than the tail unit itself (see
+`doc/design_review.rst`, finding T3), so the true margin at ss_cold is about 28 mV. The
+reflection rows release 28.8 to 34.2 ns after the real pulse against 25 ns. `signoff/core.toml`
+(the drawn core alone, DRC, LVS, extraction and its own bench) gave `SIGNOFF PASS` in the same
+run, with 3809 um2 for the extractor and 2380 um2 for the Schmitt trigger.
 
-### Bench run times
-
-From the same run, on 8 cores, eight ngspice runs at a time (wall time of one run; the whole
-spec check took 23 minutes, `.ci/run` 23 minutes in all).
-
-| bench | one run | runs |
-|---|---|---|
-| link | 6.5 to 7 min | 4 corners |
-| link8 | 8.5 to 10 min | 4 corners |
-| link40 | 4 min | tt |
-| link30 | 6 to 6.5 min | 4 corners (two short calibration runs and one burst each) |
-| sensitivity | 16 min | tt (two calibration runs and five bursts) |
-| delay | 1.3 to 1.4 min | 4 corners |
-| droop | 1.1 min | 4 corners |
-| ripple | 1.4 to 1.8 min | 4 corners and 10 mismatch samples |
-| startup | 1 min | 4 corners |
-| current, frontend, loop | under 10 s | |
+The spec check took 37 minutes on 8 cores, above the 30 minutes that CI aims at, because the
+extracted link runs take about twice as long as the schematic ones. `make crossings`,
+`make sections` and `make mismatch` (droop over the mismatch samples) were not run on this
+tree; the crossing ff_hot_low was run once by hand before the last bias trim and gave 24.3 mV
+against the 24 mV ceiling of `utp_pin`.
 
 ## Setting up and running
 
@@ -82,20 +79,21 @@ failed is on the pending list.
     make typical    # builds the decoder and stimulus, runs the link at tt, prints the decoded frame
     make test       # builds, then runs the pytest tests in a local venv
 
-`make corners` runs the corner benches at every corner and `make mismatch` the ripple mismatch
-samples. `make layout`, `drc`, `lvs`, `pex`, `model`, `rtl` and `crossings` stop with a message
-until that part is built. `make ci` runs `.ci/run`, which builds from source, runs the tests,
+`make corners` runs the corner benches at every corner, `make mismatch` the ripple and droop
+mismatch samples, `make crossings` each block's shortest bench at the crossings of
+`benches/crossings.toml`, and `make sections` the link at sections 2, 5 and 10. `make layout`
+draws the core into `build/layout/`, `make png` renders `doc/layout.png`, and `make drc`, `lvs`
+and `pex` run `signoff/core.toml`. `make model` stops with a message until the model is built. `make ci` runs `.ci/run`, which builds from source, runs the tests,
 runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on
 `SIGNOFF FAIL` or `ERROR`.
 
 ## Sign-off
 
-`signoff/soplar.toml` (kind models) names the five leaf cells and the benches, and includes the
-locked limits `signoff/soplar.limits.toml` unchanged. The levels above the leaf cells
-(`soplar_core`, `soplar_rx`, `soplar`) are included by the decks. Once the core is drawn,
-`signoff/core.toml` (kind analog) will run `link`, `delay`, `droop`, `ripple` and
-`ripple_mismatch` with the extracted `soplar_core` inside the schematic macro, at the same
-corners and limits.
+`signoff/soplar.toml` (kind models) names the five leaf cells and the benches, includes the
+locked limits `signoff/soplar.limits.toml` unchanged, and gives the extractor and the Schmitt
+trigger their drawn layouts, so every bench simulates them as extracted. `signoff/core.toml`
+(kind analog) checks the drawn core alone: DRC, LVS, extraction and one bench. Only a run whose
+last line reads `SIGNOFF PASS` is signed off.
 
 ## Blocks
 
