@@ -99,21 +99,19 @@ last line reads `SIGNOFF PASS` is signed off.
 
 | block | subcircuit | ports | current at tt |
 |---|---|---|---|
-| transmitter | `soplar_tx` | `tx_in sink vdd vss` | 0.74 mA at 20 Mb/s on random data, leakage at idle |
+| transmitter | `soplar_tx` | `tx_in sink vdd vss` | |
 | level shifter | `soplar_ls` | `out vdd vss` | |
 | bias mirrors | `soplar_bias` | `ibias nb_ext nb_st pb_ext vdd vss` | 10 uA reference in |
 | extractor | `soplar_ext` | `in nbias pbias outp outn vdd vss` | |
-| Schmitt trigger | `soplar_st` | `inp inn nbias out vdd vss` | 37 uA |
+| Schmitt trigger | `soplar_st` | `inp inn nbias out vdd vss` | |
 | core | `soplar_core` | `in nb_ext pb_ext nb_st out vdd vss` | |
-| receiver | `soplar_rx` | `ibias rx_out vdd vss` | 248 uA in all |
+| receiver | `soplar_rx` | `ibias rx_out vdd vss` | 270 uA in all |
 | node | `soplar` | `tx_in sink rx_out ibias vdd vss` | |
 | decoder | `soplar_dec` | `clk rst_n pulse data valid locked miss` | not simulated (d_cosim) |
 
-The transmitter figures come from its block bench (`signoff sim signoff/soplar.toml blk_tx
---corner tt`: 2.90 to 2.97 ns pulses, 8.2 mA flat sink current, 68 mV at the near pin), the
-Schmitt trigger's from `signoff sim signoff/soplar.toml blk_st --corner tt` (UTP 126 mV, LTP
-75 mV differential, 1.34 ns for a 300 mV pulse), both on the schematic on 2026-12-23. The
-current column comes from the same block benches and from `current` at tt.
+The receiver's current is the `current` row of the CI run above (tt, extracted core). The block
+benches `blk_tx` and `blk_st` were not run on this tree, so the transmitter's and the Schmitt
+trigger's own currents are not quoted.
 
 ## Project tree
 
