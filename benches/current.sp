@@ -13,7 +13,6 @@ ibn rxv ib dc 10u
 rbn rxv ib 20meg
 xbuf rx_buf rx_out pin 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
 .control
 save i(vam) v(rx_out)
 tran 50p 600n 0 50p

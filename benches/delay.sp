@@ -8,7 +8,6 @@ SOPLAR delay from the pulse's 50% crossing at the near pin to the Schmitt trigge
 
 vsup src_set 0 dc {vdd}
 
-.options method=gear reltol=1e-4
 .control
 * extraction renames the drawn cells' devices, so the tails' saturation voltages are read from
 * their copies in the bias block

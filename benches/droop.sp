@@ -11,7 +11,6 @@ SOPLAR droop: 150 mV, 1 us droop with 200 ns edges at the near pin, then two mar
 .param vtop={max(vdd,1.23)}
 .param dep=0.15
 
-.options method=gear reltol=1e-4
 .control
 save v(pin) v(rx_near)
 tran 50p 1600n 0 50p

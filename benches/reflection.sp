@@ -16,7 +16,6 @@ rbm far ib_mid 20meg
 xbufm rx_buf_mid rx_mid far 0 sg13g2_buf_1
 cbufm rx_buf_mid 0 5f
 
-.options method=gear reltol=1e-4
 .control
 save v(far) v(rx_mid)
 tran 50p 560n 0 50p

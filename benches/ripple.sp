@@ -10,7 +10,6 @@ SOPLAR ripple: 5 mV of 50 MHz ripple at the near pin for 2 us, two marker pulses
 .param amp=7m
 vsup src_set 0 dc {vdd} ac 1 sin({vdd} {amp} 50meg 200n 0)
 
-.options method=gear reltol=1e-4
 .control
 save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.main) v(xnear.xrx.xcore.xext.ref)
 ac lin 1 50meg 50meg

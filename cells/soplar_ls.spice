@@ -12,7 +12,8 @@ xra top out vss rppd w=0.5u l=6u
 xrb out bot vss rppd w=0.5u l=9u
 
 * shunt
-* lifts k to about 0.7 at 30 MHz and 0.85 at 100 MHz, where the pulses are
-xcsh vdd out cap_cmim w=27u l=27u
+* lifts k to 0.75 to 0.82 at 30 MHz and 0.89 to 0.95 at 100 MHz, where the pulses are; at 27 um
+* it gave 0.83 at 100 MHz and left the front-end gain at ff_hot below 2.5
+xcsh vdd out cap_cmim w=38u l=38u
 cw out vss 5f
 .ends

@@ -23,10 +23,11 @@ xm2d right inn tail vss sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36
 * loaded both latch nodes.
 
 * offset resistor
-* about 1.3 kohm, most of each threshold
-* rhigh falls 2300 ppm/K while the current-ratio part rises with temperature, which holds
-* the static thresholds within 8% over the corners. w=4u keeps its mismatch near 1 %.
-xr1 s1 tail vss rhigh w=4u l=2.2u
+* one square of rhigh sets most of each threshold: sized with the shifter's 38 um shunt so that the
+* pin-referred threshold clears the 50 MHz ripple at ss_cold and stays under 24 mV hot.
+* rhigh falls 2300 ppm/K while the current-ratio part rises with temperature.
+* w=3u keeps its mismatch near 1.5 % and fits beside the tail row with its dummies.
+xr1 s1 tail vss rhigh w=3u l=3.1u
 
 * regenerative loads
 * 5 kohm of rppd in each source halves the mirror error of these small units

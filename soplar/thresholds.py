@@ -26,7 +26,9 @@ def deck(env, dip, name):
     stop = (PULSE_AT_S + LISTEN_S) * 1e9
     lines = preamble(env, f"single pin pulse of {dip * 1e3:.3f} mV",
                      ["cells/soplar_core.spice", "cells/soplar_rx.spice"])
-    lines += [f".param dip={dip:.6f}",
+    # the bisection steps by 0.25 mV, so this deck keeps a tighter tolerance than the others
+    lines += [".options reltol=1e-4",
+              f".param dip={dip:.6f}",
               f"vsrc src 0 pwl(0 {{vdd}} {start}n {{vdd}} {start + edge}n {{vdd-dip}} "
               f"{start + edge + flat}n {{vdd-dip}} {start + 2 * edge + flat}n {{vdd}})",
               f"rsrc src pin {PIN_SOURCE_OHM}",
