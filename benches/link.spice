@@ -1,14 +1,14 @@
 * link run shared by the link decks: the far node transmits a frame and the node whose
 * supply is $rxpin receives it; each deck feeds the decoder from that node and names its tails.
-* The drawn cells' devices lose their names in extraction, so each tail's saturation voltage is
-* read from its copy in the bias block: the reference diode for the extractor, the monitor unit
-* for the Schmitt trigger.
+* The drawn cells' devices lose their names in extraction, so each deck places the tail copies
+* of benches/tails.spice on its receiving node and reads their saturation voltages.
 .include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include cells/soplar.spice
 .include benches/ladder.spice
 .include benches/channel.spice
 .include benches/decoder.spice
+.include benches/tails.spice
 
 vsup src_set 0 dc {vdd}
 

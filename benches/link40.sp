@@ -3,12 +3,15 @@ SOPLAR link: far-end node to near-end node, preamble and 32 PRBS7 bits at 40 Mb/
 .model dec d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/soplar_dec40.vvp"] delay=1e-12
 xdec rx_buf data valid locked miss soplar_bench_dec
 
+* one tail unit of each tail, copied at the tails' own voltages
+xtails xnear.xrx.xcore.xext.tail xnear.xrx.nb_ext xnear.xrx.xcore.xst.tail xnear.xrx.nb_st soplar_tail_copies
+
 .control
 set rxpin = pin
 set ext_tail = xnear.xrx.xcore.xext.tail
 set st_tail = xnear.xrx.xcore.xst.tail
-set ext_vdss = @n.xnear.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
-set st_vdss = @n.xnear.xrx.xbias.xmsmon.nsg13_lv_nmos[vdss]
+set ext_vdss = @n.xtails.xmx.nsg13_lv_nmos[vdss]
+set st_vdss = @n.xtails.xms.nsg13_lv_nmos[vdss]
 set stop = 1500n
 set frame_end = 1300n
 set waveform = link40.dat

@@ -11,12 +11,15 @@ xbufm rx_buf_mid rx_mid sec8 0 sg13g2_buf_1
 cbufm rx_buf_mid 0 5f
 xdec rx_buf_mid data valid locked miss soplar_bench_dec
 
+* one tail unit of each tail, copied at the tails' own voltages
+xtails xmid.xrx.xcore.xext.tail xmid.xrx.nb_ext xmid.xrx.xcore.xst.tail xmid.xrx.nb_st soplar_tail_copies
+
 .control
 set rxpin = sec8
 set ext_tail = xmid.xrx.xcore.xext.tail
 set st_tail = xmid.xrx.xcore.xst.tail
-set ext_vdss = @n.xmid.xrx.xbias.xmref.nsg13_lv_nmos[vdss]
-set st_vdss = @n.xmid.xrx.xbias.xmsmon.nsg13_lv_nmos[vdss]
+set ext_vdss = @n.xtails.xmx.nsg13_lv_nmos[vdss]
+set st_vdss = @n.xtails.xms.nsg13_lv_nmos[vdss]
 set stop = 2400n
 set frame_end = 2200n
 set waveform = link20.dat

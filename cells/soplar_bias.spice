@@ -25,9 +25,6 @@ xrt sdeg vss vss rhigh w=1u l=9u
 * filtered, so the trigger's kickback stays off the reference
 xrst nsd nb_st vss rhigh w=0.5u l=20u
 xcst nb_st vss cap_cmim w=10u l=10u
-* quarter-width copy of a schmitt tail unit: the same current density, so the benches
-* read the tail's saturation voltage here
-xmsmon vdd nb_st vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 cw1 nb_ext vss 10f
 cw2 pb_ext vss 10f

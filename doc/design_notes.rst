@@ -74,6 +74,50 @@ Ripple caught after a pulse at ss_cold
    at ss_cold. A 27 um shunt lowers it, and the Schmitt trigger's thresholds now rise when cold
    (below), which met ``ripple`` at every corner.
 
+Front-end gain short at ff_hot
+   With the 27 um shunt the whole run of 2026-12-24 gave ``frontend_gain`` 2.30 at ff_hot
+   against 2.5 and ``utp_pin_sigma`` 1.40 mV against 1.33 (extracted). An AC scratch deck put
+   the shifter's k at 0.83 at 100 MHz at tt: the coupling capacitor's load on the tap holds the
+   high-frequency ratio below one, and the inverter sees only the part of k above the replica's
+   0.58, so a few percent of k are tens of percent of gain. Three sizings were run
+   (``signoff sim`` of ``thresholds``, ``frontend`` and ``ripple`` at the four corners, scratch
+   copies of the tree):
+
+   1. 38 um shunt alone (schematic): ``frontend`` 3.53 to 5.27, ``utp_pin_mv`` 9.0 to 11.7, and
+      ``ripple`` 193 edges at ss_cold, 16 at tt and 8 at ss_hot: the ripple at 50 MHz rises with
+      the pulses, and the Schmitt trigger's thresholds had not.
+   2. 33 um shunt and 3.3 um of offset rhigh at w=4u (schematic): ``frontend`` 3.18 to 4.82,
+      ``utp_pin_mv`` 11.8 to 14.9, ``ripple`` still 4 edges at ss_cold.
+   3. 38 um shunt and 5.5 um at w=4u: every short bench met on the schematic (``utp_pin_mv``
+      13.6 to 17.1), but the layout script stopped because the resistor and its dummies no
+      longer fit beside the tail row. At w=3u, l=4.1u (the same squares) the extracted core
+      gave 24.04 mV at ss_hot against 24: the drawn latch nodes cost a narrow pulse 30 to 40%
+      more overdrive than the schematic.
+
+   The committed 38 um shunt with w=3u, l=3.1u gives, in the whole ``signoff run`` of commit
+   e7fa161 (extracted core): ``utp_pin`` 15.4 to 21.2 mV, ``frontend_gain`` 3.18 to 4.54,
+   ``utp_pin_sigma`` 1.04 mV, no edge in ``ripple`` or ``ripple_mismatch``, and
+   ``link_30mv`` (stretch) with no error at the four corners, where ff_hot lost 34 bits before.
+
+Threshold above 24 mV at ss, 85 C with fast passives
+   ``make crossings`` (extracted core, commit e7fa161 with the tail copies below) gave
+   ``utp_pin_mv`` 24.6 mV at ss_hot_bcs, the only crossing above 24 mV (13.1 to 19.5 mV at
+   the others). The chain gain falls there to 4.1 against 5.5 at ss_hot: the fast passives
+   lower the feedback rhigh and the capacitors, and the front-end gain falls from 3.63 to 2.74
+   (``frontend`` at both). Three attempts, each a scratch copy of the tree with
+   ``signoff sim`` of the crossing and of the rows it could break (extracted core):
+
+   1. Offset rhigh 2.9 um in place of 3.1 um: 24.2 mV. The thresholds at that corner move
+      little with the resistor, and a shorter one costs the ripple margin at ss_cold.
+   2. Feedback rhigh 38 um in place of 33 um: 23.5 mV, ``droop`` and ``ripple`` without an
+      edge at the four corners, but ``reflection`` then loses 3 pulses at ff_hot as well
+      (release 27.5 ns), where it lost none.
+   3. Coupling capacitor 37 um in place of 33 um: 23.3 mV, the same ``droop`` and ``ripple``,
+      and again 3 pulses lost at ff_hot (release 27.3 ns).
+
+   Each moved a pending row onto a corner that meets it, so the committed sizes stay and the
+   crossing is listed in ``signoff/pending``.
+
 Extractor
 ---------
 
@@ -139,7 +183,8 @@ Schmitt tail out of saturation when cold
    With 12 um of rhigh under the reference the tail units carried 14.5 uA at ss_cold, and a
    scratch deck with a 42 mV dip (schematic core) took the tail's own Vds - Vdsat to -10 mV,
    while the monitor unit read +1.4 mV. The monitor reads 8 to 12 mV less Vdsat than the tail
-   unit, so ``st_tail_margin`` overstates the margin by about that much. The rhigh went to
+   unit, so ``st_tail_margin`` overstated the margin by about that much until the
+   benches read a copy of the tail unit (see Benches). The rhigh went to
    9 um, which gives 10.2 uA and +21 mV on the tail unit in the same deck. ``thresholds`` then
    gives 16.0 to 22.6 mV and ``ripple`` has no edge at the four corners (``signoff sim`` of both,
    extracted, 2026-12-24).
@@ -184,15 +229,34 @@ Receiver still high when the next pulse arrives
    and the Schmitt trigger's slow release; a shorter high-pass time constant would cut the
    first but costs the front-end gain and the droop margin at the slow corners.
 
+Schmitt tail below saturation under the dips away from the source
+   ``make sections`` (extracted core, link with the receiving node at sections 2, 5 and 10)
+   read the Schmitt tail's copy 36 mV below saturation at ss_cold at section 2 and 33 mV at
+   section 10, under dips of 141 to 151 mV, and the extractor's tail 3 to 4 mV above it. The
+   near-end rows, with 40 to 44 mV pulses, keep 17 mV (``delay`` at ss_cold). Section 2 still
+   decodes every bit. The waveform of the tail was not examined, so the cause is not named
+   here; not mended.
+
 Benches
 -------
 
 Inner names lost in extraction
    The drawn cells' devices are renumbered by the extraction, so ``@n...xmt1...[vdss]`` no
-   longer exists. The extractor's tail units are copies of the bias diode at the same current,
-   so the decks take the diode's saturation voltage (``xbias.xmref``) in place of the tail's.
-   The Schmitt trigger's tail runs at its own, temperature-dependent current, so the bias block
-   carries a quarter-width unit at the same current density (``xbias.xmsmon``) for its margin.
+   longer exists. The decks first read the bias diode (``xbias.xmref``) for the extractor and a
+   quarter-width monitor unit in the bias block (``xbias.xmsmon``) for the Schmitt trigger.
+   The monitor read 8 to 12 mV less Vdsat than the tail unit (review finding T3), so
+   ``st_tail_margin`` overstated the margin by that much. The decks now place
+   ``benches/tails.spice`` on the receiving node: one tail unit of each tail, whose gate and
+   drain follow the real unit's through voltage-controlled sources that draw nothing from the
+   receiver. In a scratch copy of ``delay`` that read both (schematic core, ss_cold and tt), the
+   copies gave the tail units' own margins to the digit (11.39 mV and 8.89 mV at ss_cold). The
+   monitor unit left the bias block.
+
+Schmitt block bench biased at 2.5 times its current
+   ``blk_st`` at the crossings gave no output pulse at any of them (extracted), because its
+   bias diode was still 4 um wide against the 10 um tail units: 125 uA in the tail and a
+   threshold beyond the bench's 300 mV pulse with the longer offset rhigh. The diode is now one
+   tail unit; ``blk_st`` gives 45.7 uA, 3.66 ns and an 84 mV upper threshold at ss_cold.
 
 Variables in device names
    ngspice does not expand ``$node.xrx...`` inside a vector name, so the shared link body takes
@@ -201,6 +265,15 @@ Variables in device names
 Extracted runs are slower
    A link run takes about 15 minutes with the extracted core against 7 minutes with the first
    schematic, and the reflection bench 1.7 minutes against 1 minute with the new schematic.
+
+CI over its 30 minutes
+   The spec check took 37 minutes on 8 cores, 70% of it in the extracted link runs. In scratch
+   copies of ``link.sp`` at tt (extracted core, one thread each, run side by side), the largest
+   step of 50 ps, none, or 200 ps all took 760 to 774 s, so the step was held by the tolerance,
+   not by the limit. ngspice's default reltol of 1e-3 took 341 s and gave the same 0 errors and
+   32 bits, 52.25 mV of pulse against 52.68 mV, and tail margins within 0.4 mV. The
+   configuration now runs every bench at 1e-3, except the thresholds search, which keeps 1e-4
+   in its own decks for its 0.25 mV steps.
 
 Decoder and co-simulation
 -------------------------

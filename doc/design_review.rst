@@ -225,14 +225,18 @@ model were not checked.
      - The lower pulse gain raises every offset referred to the pin: 20 samples at tt gave
        1.37 mV of threshold sigma against 1.33, where the previous tree gave 0.99 mV.
      - high
-     - None yet. The trim to 9 um gave 1.40 mV.
-     - Own row ``utp_pin_sigma``, listed in ``signoff/pending``.
+     - The trim to 9 um gave 1.40 mV. The shifter's shunt went from 27 to 38 um, which lifts
+       k to about 0.9 at 100 MHz, and the Schmitt trigger's offset rhigh from 2.2 um (w=4u) to
+       3.1 um (w=3u) to keep the ripple out: 1.04 mV in the whole run of commit e7fa161.
+     - Own row ``utp_pin_sigma``, met; ``frontend_gain`` 3.18 least, met.
    * - T2
      - The step in k inside the pulse band (0.68 at 30 MHz, 0.83 at 100 MHz at tt) lets the
        shifter undershoot by 21.5 mV after a 180 mV dip and its reflection at ss_cold, against
        11.3 mV before, and ``reflection`` now loses 3 pulses at ss_hot as well.
      - high
-     - None yet. Moving the step below 10 MHz needs the droop checked again.
+     - Not mended. The 38 um shunt moved the step lower (k 0.66 at 10 MHz, 0.77 at 30 MHz,
+       0.91 at 100 MHz at tt, AC scratch deck) and ``droop`` still has no edge, but
+       ``reflection`` still loses 3 pulses at tt, ss_cold and ss_hot (run of commit e7fa161).
      - Own row ``reflection_recovery`` and row ``link_section8``, listed in
        ``signoff/pending``.
    * - T3
@@ -241,15 +245,18 @@ model were not checked.
        monitor reads 8 to 12 mV less Vdsat than the tail unit at every corner.
      - medium
      - Degeneration cut to 9 um: the same scratch deck gives +21 mV on the tail unit itself
-       (schematic core) at 10.2 uA. The monitor's offset is not corrected.
-     - Own row ``st_tail_margin`` reads the monitor, so it overstates the margin by about
-       10 mV.
+       (schematic core) at 10.2 uA. The monitor unit is gone: the benches place a copy of one
+       tail unit whose gate and drain follow the real unit's through controlled sources, and
+       read the same margin as the unit to the digit (scratch copy of ``delay``, schematic).
+     - Own rows ``st_tail_margin`` and ``ext_tail_margin`` on ``delay``, read from the
+       copies.
    * - T4
      - ``utp_pin_mv`` at the crossing ff_hot_low reached 24.28 mV against 24 mV.
      - medium
-     - The trim to 9 um lowered the thresholds at the four corners by 0.7 to 2.1 mV; the
-       crossing was not run again.
-     - ``make crossings``, not run after the trim.
+     - The trim to 9 um lowered the thresholds at the four corners by 0.7 to 2.1 mV. After the
+       later shunt and offset resistor change, ff_hot_low gives 19.2 mV, but ss_hot_bcs gives
+       24.6 mV, where the fast passives cut the chain gain to 4.1.
+     - ``make crossings`` (README); ss_hot_bcs is listed in ``signoff/pending``.
    * - T5
      - The comments gave k near 0.9 above 30 MHz and a 10 uA tail at 27 C.
      - low
