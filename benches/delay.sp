@@ -15,7 +15,7 @@ xtails xnear.xrx.xcore.xext.tail xnear.xrx.nb_ext xnear.xrx.xcore.xst.tail xnear
 * extraction renames the drawn cells' devices, so the tails' saturation voltages are read from
 * their copies (benches/tails.spice)
 save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) v(xnear.xrx.xcore.xst.tail) @n.xtails.xmx.nsg13_lv_nmos[vdss] @n.xtails.xms.nsg13_lv_nmos[vdss]
-tran 20p 700n 0 20p
+tran 20p 700n
 meas tran pin_idle_v avg v(pin) from=200n to=290n
 let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xtails.xmx.nsg13_lv_nmos[vdss]
 let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xtails.xms.nsg13_lv_nmos[vdss]

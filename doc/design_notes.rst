@@ -99,6 +99,17 @@ Front-end gain short at ff_hot
    ``utp_pin_sigma`` 1.04 mV, no edge in ``ripple`` or ``ripple_mismatch``, and
    ``link_30mv`` (stretch) with no error at the four corners, where ff_hot lost 34 bits before.
 
+Threshold spread on a new mismatch draw
+   Removing the bias block's monitor unit moved every later device's mismatch draw. At the same
+   sizes, ``utp_pin_sigma`` went from 1.04 mV (20 samples, whole run of commit e7fa161) to
+   1.47 mV (``.ci/run`` of commit 877af15), against 1.33. Twenty samples leave the sigma with
+   about 16% of its own standard error, so the row has too little margin for the draw. With
+   the draw of 877af15, a scratch copy with a 45 um shunt and 3.6 um of offset rhigh gave
+   1.21 mV (``thresholds``, 20 samples) and 14.7 to 20.5 mV at the corners, with ``droop`` and
+   ``ripple`` clean, but ``reflection`` then lost 3 pulses at ff_hot (release 28.1 ns), where
+   it loses none. Not adopted; the row is listed in ``signoff/pending`` with two attempts
+   (the 38 um shunt above, and this one).
+
 Threshold above 24 mV at ss, 85 C with fast passives
    ``make crossings`` (extracted core, commit e7fa161 with the tail copies below) gave
    ``utp_pin_mv`` 24.6 mV at ss_hot_bcs, the only crossing above 24 mV (13.1 to 19.5 mV at
@@ -231,8 +242,8 @@ Receiver still high when the next pulse arrives
 
 Schmitt tail below saturation under the dips away from the source
    ``make sections`` (extracted core, link with the receiving node at sections 2, 5 and 10)
-   read the Schmitt tail's copy 36 mV below saturation at ss_cold at section 2 and 33 mV at
-   section 10, under dips of 141 to 151 mV, and the extractor's tail 3 to 4 mV above it. The
+   read the Schmitt tail's copy 33 to 38 mV below saturation at ss_cold at all three sections,
+   under dips of 141 to 165 mV, and the extractor's tail 3 to 9 mV above it. The
    near-end rows, with 40 to 44 mV pulses, keep 17 mV (``delay`` at ss_cold). Section 2 still
    decodes every bit. The waveform of the tail was not examined, so the cause is not named
    here; not mended.
@@ -273,7 +284,12 @@ CI over its 30 minutes
    not by the limit. ngspice's default reltol of 1e-3 took 341 s and gave the same 0 errors and
    32 bits, 52.25 mV of pulse against 52.68 mV, and tail margins within 0.4 mV. The
    configuration now runs every bench at 1e-3, except the thresholds search, which keeps 1e-4
-   in its own decks for its 0.25 mV steps.
+   in its own decks for its 0.25 mV steps. ``.ci/run`` of commit 877af15 then took 30.8
+   minutes, 28 of them in the spec check, whose last 4 minutes ran the section-8 link alone:
+   it is the first own row, so it starts after every locked one. Without its 20 ps largest
+   step, ``delay`` gave the same figures to the digit at tt and ss_cold (2.209 and 2.946 ns)
+   in 111 s against 160 s (scratch copy); ``ripple`` and ``droop`` without their 50 ps limit
+   took as long as with it.
 
 Decoder and co-simulation
 -------------------------
