@@ -227,8 +227,12 @@ model were not checked.
      - high
      - The trim to 9 um gave 1.40 mV. The shifter's shunt went from 27 to 38 um, which lifts
        k to about 0.9 at 100 MHz, and the Schmitt trigger's offset rhigh from 2.2 um (w=4u) to
-       3.1 um (w=3u) to keep the ripple out: 1.04 mV in the whole run of commit e7fa161.
-     - Own row ``utp_pin_sigma``, met; ``frontend_gain`` 3.18 least, met.
+       3.1 um (w=3u) to keep the ripple out: 1.04 mV in the whole run of commit e7fa161, but
+       1.47 mV on the draw that followed the removal of the bias block's monitor unit
+       (``.ci/run`` of commit 877af15). A 45 um shunt gave 1.21 mV on that draw and lost
+       reflection pulses at ff_hot.
+     - Own row ``utp_pin_sigma``, listed in ``signoff/pending``; ``frontend_gain`` 3.18 least,
+       met.
    * - T2
      - The step in k inside the pulse band (0.68 at 30 MHz, 0.83 at 100 MHz at tt) lets the
        shifter undershoot by 21.5 mV after a 180 mV dip and its reflection at ss_cold, against
