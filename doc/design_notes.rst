@@ -107,8 +107,11 @@ Threshold spread on a new mismatch draw
    the draw of 877af15, a scratch copy with a 45 um shunt and 3.6 um of offset rhigh gave
    1.21 mV (``thresholds``, 20 samples) and 14.7 to 20.5 mV at the corners, with ``droop`` and
    ``ripple`` clean, but ``reflection`` then lost 3 pulses at ff_hot (release 28.1 ns), where
-   it loses none. Not adopted; the row is listed in ``signoff/pending`` with two attempts
-   (the 38 um shunt above, and this one).
+   it loses none. A third copy between the two, a 41 um shunt with 3.35 um of offset rhigh, gave
+   1.36 mV on the same draw (15.1 mV at tt) and still lost 3 pulses at ff_hot (release
+   27.1 ns). Neither was adopted; the row is listed in ``signoff/pending`` with these three
+   attempts (the 38 um shunt above, 45 um and 41 um): every step of pulse gain that lowers the
+   pin-referred spread also slows the release after the reflection at ff_hot.
 
 Threshold above 24 mV at ss, 85 C with fast passives
    ``make crossings`` (extracted core, commit e7fa161 with the tail copies below) gave

@@ -229,8 +229,8 @@ model were not checked.
        k to about 0.9 at 100 MHz, and the Schmitt trigger's offset rhigh from 2.2 um (w=4u) to
        3.1 um (w=3u) to keep the ripple out: 1.04 mV in the whole run of commit e7fa161, but
        1.47 mV on the draw that followed the removal of the bias block's monitor unit
-       (``.ci/run`` of commit 877af15). A 45 um shunt gave 1.21 mV on that draw and lost
-       reflection pulses at ff_hot.
+       (``.ci/run`` of commit 877af15). A 45 um shunt gave 1.21 mV on that draw and a 41 um
+       one 1.36 mV; both lost reflection pulses at ff_hot.
      - Own row ``utp_pin_sigma``, listed in ``signoff/pending``; ``frontend_gain`` 3.18 least,
        met.
    * - T2
