@@ -1,6 +1,7 @@
 soplar_st block testbench
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/soplar_st.spice
+.include benches/tails.spice
 .option method=gear reltol=1e-4
 
 .param rsource=40k cm=0.65 ramp=1u
@@ -29,11 +30,8 @@ rn sn inn {rsource}
 
 xst inp inn nbias out vdd 0 soplar_st
 
-* a tail unit copied at the tail's own gate and drain voltages: extraction renames xt1, and
-* the controlled sources draw nothing from the cell
-egcopy gcopy 0 nbias 0 1
-edcopy dcopy 0 xst.tail 0 1
-xcopy dcopy gcopy 0 0 sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* a tail unit copied at the tail's own voltages, as extraction renames xt1
+xcopy xst.tail nbias soplar_tail_copy
 
 * load
 xload buffered out vddload 0 sg13g2_buf_1
@@ -41,15 +39,15 @@ cwire out 0 5f
 
 .control
 * times below follow ramp, tpulse and tup
-save v(sp) v(sn) v(out) v(xst.tail) i(vst) @n.xcopy.nsg13_lv_nmos[vdss]
+save v(sp) v(sn) v(out) v(xst.tail) i(vst) @n.xcopy.xm.nsg13_lv_nmos[vdss]
 
 * power-up, idle and pulse
 tran 10p 2.25u
 let vid = v(sp) - v(sn)
-let margin = v(xst.tail) - @n.xcopy.nsg13_lv_nmos[vdss]
+let margin = v(xst.tail) - @n.xcopy.xm.nsg13_lv_nmos[vdss]
 meas tran powerup_out_v find v(out) at=1.9u
 meas tran idle_current avg i(vst) from=1.5u to=2.1u
-meas tran idle_vdsat find @n.xcopy.nsg13_lv_nmos[vdss] at=2.1u
+meas tran idle_vdsat find @n.xcopy.xm.nsg13_lv_nmos[vdss] at=2.1u
 meas tran vid_top max vid from=2.2u to=2.21u
 let vidnorm = vid / vid_top
 meas tran t_input when vidnorm=0.5 rise=1 from=2.1u

@@ -9,16 +9,17 @@ SOPLAR delay from the pulse's 50% crossing at the near pin to the Schmitt trigge
 
 vsup src_set 0 dc {vdd}
 * one tail unit of each tail, copied at the tails' own voltages
-xtails xnear.xrx.xcore.xext.tail xnear.xrx.nb_ext xnear.xrx.xcore.xst.tail xnear.xrx.nb_st soplar_tail_copies
+xcpx xnear.xrx.xcore.xext.tail xnear.xrx.nb_ext soplar_tail_copy
+xcps xnear.xrx.xcore.xst.tail xnear.xrx.nb_st soplar_tail_copy
 
 .control
 * extraction renames the drawn cells' devices, so the tails' saturation voltages are read from
 * their copies (benches/tails.spice)
-save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) v(xnear.xrx.xcore.xst.tail) @n.xtails.xmx.nsg13_lv_nmos[vdss] @n.xtails.xms.nsg13_lv_nmos[vdss]
+save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) v(xnear.xrx.xcore.xst.tail) @n.xcpx.xm.nsg13_lv_nmos[vdss] @n.xcps.xm.nsg13_lv_nmos[vdss]
 tran 20p 700n
 meas tran pin_idle_v avg v(pin) from=200n to=290n
-let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xtails.xmx.nsg13_lv_nmos[vdss]
-let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xtails.xms.nsg13_lv_nmos[vdss]
+let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xcpx.xm.nsg13_lv_nmos[vdss]
+let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xcps.xm.nsg13_lv_nmos[vdss]
 meas tran ext_tail_margin_v min ext_margin from=290n to=650n
 meas tran st_tail_margin_v min st_margin from=290n to=650n
 set wr_singlescale
