@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 CORNER_BENCHES := link link8 delay droop ripple startup loop frontend reflection thresholds
 LINK_RUN := build/signoff/soplar.sim.link/spec/link/tt
 
-.PHONY: all build typical corners mismatch crossings sections test ci layout png drc lvs pex rules model rtl clean
+.PHONY: all build typical corners mismatch crossings sections test ci layout png drc lvs pex rules model plots rtl clean
 
 all: build
 
@@ -99,11 +99,26 @@ rules: layout $(VENV)/bin/pytest
 	    && awk -F' = ' '/_violations/ {seen++; if ($$2 != 0) bad = 1} END {exit bad || seen != 2}' build/layout/$$cell.rules || exit 1; \
 	done
 
-model:
-	@echo "make model: the link model is not built yet (listed in signoff/pending)" >&2; exit 1
+# the model's figures at every corner from its own block runs, and its error rate curves
+MODEL_RUN := build/model
 
+model: build $(VENV)/.plots
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --out $(MODEL_RUN)
+	$(VENV)/bin/python -m soplar.plots $(MODEL_RUN)/spec $(MODEL_RUN) --only ber
+
+# the datasheet's curves, from the last whole signoff run of soplar.toml
+SIGNOFF_RUN := build/signoff/soplar/spec
+
+plots: $(VENV)/.plots
+	$(VENV)/bin/python -m soplar.plots $(SIGNOFF_RUN) doc/plots
+
+$(VENV)/.plots: $(VENV)/bin/pytest
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
+
+# the decoder's Icarus bench and reset test, and its run through the stock OpenROAD flow
 rtl:
-	@echo "make rtl: the decoder's self-checking bench, reset test and flow are not built yet (listed in signoff/pending)" >&2; exit 1
+	$(SIGNOFF) sim $(CONFIG) rtl reset flow --out build/rtl/signoff
 
 clean:
 	rm -rf build

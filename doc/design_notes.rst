@@ -311,9 +311,35 @@ Icarus time reversal
 Reflection rejected only to 18.75 ns
    Both ends of an interval land on a 3.125 ns grid, so a real half bit can measure 7 units and
    so can a pulse 19 ns after a real one. The windows (7 to 9 and 15 to 17 units) reject every
-   pulse up to 18.75 ns; an Icarus sweep outside the project lost frames with reflections at
-   19 ns.
+   pulse up to 18.75 ns. In the self-checking bench (``signoff sim signoff/soplar.toml rtl``),
+   73 of its 249 reflection cases fail, every one with a reflection 19 or 20 ns behind its
+   pulse: at 19 ns when the pulse lands within 0.25 ns before a clock edge, at 20 ns within
+   1.25 ns. The shortest real half bit (1% fast, 0.5 ns jitter, 23.75 ns) also measures 7
+   units, so no window on this grid separates the two. While hunting, the false half bits break
+   the three full bits that lock the phase; once locked, they give a wrong bit or ``miss``.
+   Not mended: it needs a finer time base than both edges of 160 MHz, or a decision that waits
+   for the next pulse. The cases stay in ``tb/known_misses.txt`` and the row
+   ``decoder_reflection_20ns`` in ``signoff/pending``.
 
 Reset never applied in the first sanity bench
    ``rst_n`` was set low where it was declared, which gives no falling edge, so the
    asynchronous reset never fired. The bench drives it low after a short delay.
+
+Model
+-----
+
+Planted fault that silenced the receiver
+   The first fault aimed at ``ber`` drew the level shifter's shunt capacitor 12 um square. The
+   chain's gain fell so far that the thresholds search found no output pulse up to 96 mV at tt
+   and ss_hot, so the model bench stopped with an error, which is no catch. At 20 um the search
+   finds 27.3 mV at tt and 33.3 mV at ss_hot and ``ber_log10`` is 0.3, well above -9 (scratch
+   copy). A half-unit Schmitt reference mirror (``xmps`` 2 um) gave 0.03 at ss_hot but -17 at
+   tt, so the capacitor fault was kept.
+
+Offset from mismatch samples below the threshold spread
+   Over 16 fixed-seed samples at tt the static threshold of the Schmitt trigger less the idle
+   level at its input, over the chain gain, spreads by 0.94 mV (``model``), while the full
+   threshold search over its own 20 samples spreads by 1.47 mV (``thresholds``, the
+   ``utp_pin_sigma`` row). The search also holds the mismatch of the chain's pulse gain and of
+   the trigger's dynamic threshold. Not changed in the model; with 1.47 mV the eye at 40 mV
+   still holds more than 24 noise sigmas at every corner.

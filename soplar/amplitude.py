@@ -2,17 +2,15 @@
 error-free amplitude on 32-bit bursts."""
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
-from soplar import measure
+from soplar import measure, model
 from soplar.spice import ROOT, RunError, environment, preamble, printed, simulate
 
 CALIBRATION_OHM = (1e-3, 200.0)
 
-START_AMPLITUDE_V = 20e-3
-BRACKET_V = 4e-3
+BRACKET_V = 2e-3
 RESOLUTION_V = 1e-3
 WIDENINGS = 4
 
@@ -87,9 +85,9 @@ def link_at(env, attenuator, target, tag, tolerance=None, tries=3):
     return depth, errors["errors"]
 
 
-def bisect(env, start=START_AMPLITUDE_V):
-    """Least error-free amplitude to 1 mV. The bracket starts about the start amplitude and
-    widens while both ends agree."""
+def bisect(env, start):
+    """Least error-free amplitude to 1 mV. The bracket starts about the start amplitude, the
+    model's prediction, and widens while both ends agree."""
     runs = []
     attenuator = Attenuator(env)
 
@@ -131,14 +129,15 @@ def main(argv=None):
             print(f"pulse_mv = {depth * 1e3:.3f}")
             print(f"errors = {errors}")
         else:
-            # the transistor bisection takes about an hour of burst runs in series, and its only
-            # figure is the comparison with the model, so it waits for the model
-            if importlib.util.find_spec("soplar.model") is None:
-                raise RunError("the link model (soplar/model.py) is not built, so error_pct can't be computed")
-            least, runs = bisect(env)
+            # the bracket starts from the model's prediction, so that about four bursts reach 1 mV
+            p, _ = model.parameters_at_corner(env, samples=False)
+            predicted = model.least_error_free_amplitude(p)
+            least, runs = bisect(env, predicted)
+            print(f"min_amp_model_mv = {predicted * 1e3:.3f}")
             print(f"min_amp_mv = {least * 1e3:.3f}")
             print(f"transistor_runs = {len(runs)}")
-    except (RunError, measure.WaveformError) as error:
+            print(f"error_pct = {abs(predicted - least) / least * 100:.3f}")
+    except (RunError, measure.WaveformError, ValueError) as error:
         print(f"amplitude error: {error}", file=sys.stderr)
         return 1
     return 0

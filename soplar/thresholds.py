@@ -19,6 +19,15 @@ LARGEST_V = 96e-3
 RESOLUTION_V = 0.25e-3
 
 
+# the receiver fed from src through the pin's source impedance, with its output buffer
+RECEIVER = [f"rsrc src pin {PIN_SOURCE_OHM}",
+            "ibn pin ib dc 10u",
+            "rbn pin ib 20meg",
+            "xrx ib rx_out pin 0 soplar_rx",
+            "xbuf rx_buf rx_out pin 0 sg13g2_buf_1",
+            "cbuf rx_buf 0 5f"]
+
+
 def deck(env, dip, name):
     start = PULSE_AT_S * 1e9
     edge = EDGE_S * 1e9
@@ -31,12 +40,7 @@ def deck(env, dip, name):
               f".param dip={dip:.6f}",
               f"vsrc src 0 pwl(0 {{vdd}} {start}n {{vdd}} {start + edge}n {{vdd-dip}} "
               f"{start + edge + flat}n {{vdd-dip}} {start + 2 * edge + flat}n {{vdd}})",
-              f"rsrc src pin {PIN_SOURCE_OHM}",
-              "ibn pin ib dc 10u",
-              "rbn pin ib 20meg",
-              "xrx ib rx_out pin 0 soplar_rx",
-              "xbuf rx_buf rx_out pin 0 sg13g2_buf_1",
-              "cbuf rx_buf 0 5f",
+              *RECEIVER,
               ".control",
               "save v(pin) v(rx_out) v(xrx.xcore.outp) v(xrx.xcore.outn)",
               f"tran 50p {stop:.0f}n 0 50p",
