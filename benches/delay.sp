@@ -16,7 +16,7 @@ xcps xnear.xrx.xcore.xst.tail xnear.xrx.nb_st soplar_tail_copy
 * extraction renames the drawn cells' devices, so the tails' saturation voltages are read from
 * their copies (benches/tails.spice)
 save v(pin) v(rx_near) v(xnear.xrx.xcore.xext.tail) v(xnear.xrx.xcore.xst.tail) @n.xcpx.xm.nsg13_lv_nmos[vdss] @n.xcps.xm.nsg13_lv_nmos[vdss]
-tran 20p 700n
+tran 20p 700n 0 100p
 meas tran pin_idle_v avg v(pin) from=200n to=290n
 let ext_margin = v(xnear.xrx.xcore.xext.tail) - @n.xcpx.xm.nsg13_lv_nmos[vdss]
 let st_margin = v(xnear.xrx.xcore.xst.tail) - @n.xcps.xm.nsg13_lv_nmos[vdss]

@@ -13,7 +13,7 @@ SOPLAR droop: 150 mV, 1 us droop with 200 ns edges at the near pin, then two mar
 
 .control
 save v(pin) v(rx_near)
-tran 50p 1600n 0 50p
+tran 50p 1600n 0 200p
 meas tran pin_idle_v avg v(pin) from=200n to=290n
 meas tran pin_low_v avg v(pin) from=600n to=850n
 let droop_mv = (pin_idle_v - pin_low_v) * 1000

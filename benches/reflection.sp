@@ -18,7 +18,7 @@ cbufm rx_buf_mid 0 5f
 
 .control
 save v(far) v(rx_mid)
-tran 50p 560n 0 50p
+tran 50p 560n 0 200p
 meas tran far_idle_v avg v(far) from=200n to=290n
 meas tran far_low_v min v(far) from=290n to=520n
 let far_dip_mv = (far_idle_v - far_low_v) * 1000

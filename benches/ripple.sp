@@ -16,7 +16,7 @@ ac lin 1 50meg 50meg
 let source_amp = 0.005 / mag(v(pin))
 alterparam amp = $&source_amp
 reset
-tran 50p 2200n 0 50p
+tran 50p 2200n 0 200p
 meas tran pin_pp pp v(pin) from=400n to=1900n
 let ripple_pin_mv = pin_pp * 500
 meas tran pin_idle_v avg v(pin) from=150n to=195n

@@ -18,7 +18,7 @@ let adj = v(hold)
 alterparam vadj = $&adj
 alterparam vstart = 0
 reset
-tran 50p 1470n 0 50p
+tran 50p 1470n 0 200p
 meas tran pin_idle_v avg v(pin) from=1200n to=1300n
 set wr_singlescale
 set wr_vecnames

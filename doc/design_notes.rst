@@ -292,7 +292,24 @@ CI over its 30 minutes
    it is the first own row, so it starts after every locked one. Without its 20 ps largest
    step, ``delay`` gave the same figures to the digit at tt and ss_cold (2.209 and 2.946 ns)
    in 111 s against 160 s (scratch copy); ``ripple`` and ``droop`` without their 50 ps limit
-   took as long as with it.
+   took as long as with it. That comparison kept the 50 ps print step, which ngspice also takes
+   as the largest step when none is given, so it compared 50 ps with 50 ps (see below).
+
+CI over its 30 minutes with the model and the decoder
+   With the model, the sensitivity bisection, the decoder's benches and their faults, ``.ci/run``
+   of commit 9ba0ec9 took 34 minutes: 28.2 in the spec check (210 minutes of runs on 8 cores)
+   and 5.1 in the faults. ``ripple`` alone took 55 of those minutes over its 14 runs, and its
+   log held 44047 points for 2.2 us, one every 50 ps: the step was held by the limit, not by
+   the tolerance. With a 200 ps limit on ``ripple``, ``droop``, ``startup`` and ``reflection``
+   and 100 ps on ``delay``, the ten runs at tt and ss_cold took 63 s on 8 cores (scratch copy)
+   and gave the same counts and figures: ripple 5.002 mV at the pin and no edge, start-up
+   100.2 and 309.8 ns against 100.4 and 309.8, release 30.87 and 36.33 ns against 30.9 and
+   36.3, delay 2.19 and 2.93 ns against 2.21 and 2.95, tail margins within 0.25 mV. The link
+   decks keep 50 ps: with 200 ps the decoder's co-simulation rejected steps ("XSPICE time is
+   behind vtime") and the link at tt had reached only 1.45 us after 9 minutes. The model
+   bench shares its calibration between its runs, and the link30 search steers its first burst
+   with a run through the preamble, whose overlapping pulses made the first bursts 0.8 to
+   0.9 mV deeper than their 30 mV target.
 
 Decoder and co-simulation
 -------------------------

@@ -9,6 +9,7 @@ from soplar import measure, model
 from soplar.spice import ROOT, RunError, environment, preamble, printed, simulate
 
 CALIBRATION_OHM = (1e-3, 200.0)
+PREAMBLE_STOP_S = 700e-9
 
 BRACKET_V = 2e-3
 RESOLUTION_V = 1e-3
@@ -61,6 +62,12 @@ class Attenuator:
     def record(self, ratt, depth):
         self.k = depth * (self.r0 + ratt)
 
+    def refine(self, env, target):
+        """One run without the decoder through the preamble and the first data bits, whose
+        deepest dip, with the overlap of the first half-bit pulses, steers the first burst."""
+        ratt = self.resistance(target)
+        self.record(ratt, pin_depth(env, deck(env, ratt, False, PREAMBLE_STOP_S, None), "cal_frame"))
+
     def resistance(self, target):
         ratt = self.k / target - self.r0
         if ratt < 0:
@@ -85,11 +92,10 @@ def link_at(env, attenuator, target, tag, tolerance=None, tries=3):
     return depth, errors["errors"]
 
 
-def bisect(env, start):
+def bisect(env, start, attenuator):
     """Least error-free amplitude to 1 mV. The bracket starts about the start amplitude, the
     model's prediction, and widens while both ends agree."""
     runs = []
-    attenuator = Attenuator(env)
 
     def passes(target):
         depth, errors = link_at(env, attenuator, target, f"{len(runs)}")
@@ -125,14 +131,17 @@ def main(argv=None):
     try:
         env = environment()
         if args.run == "link30":
-            depth, errors = link_at(env, Attenuator(env), 30e-3, "30mv", tolerance=0.5e-3)
+            attenuator = Attenuator(env)
+            attenuator.refine(env, 30e-3)
+            depth, errors = link_at(env, attenuator, 30e-3, "30mv", tolerance=0.5e-3)
             print(f"pulse_mv = {depth * 1e3:.3f}")
             print(f"errors = {errors}")
         else:
             # the bracket starts from the model's prediction, so that about four bursts reach 1 mV
-            p, _ = model.parameters_at_corner(env, samples=False)
+            attenuator = Attenuator(env)
+            p, _ = model.parameters_at_corner(env, samples=False, attenuator=attenuator)
             predicted = model.least_error_free_amplitude(p)
-            least, runs = bisect(env, predicted)
+            least, runs = bisect(env, predicted, attenuator)
             print(f"min_amp_model_mv = {predicted * 1e3:.3f}")
             print(f"min_amp_mv = {least * 1e3:.3f}")
             print(f"transistor_runs = {len(runs)}")

@@ -12,7 +12,6 @@ from soplar.spice import RunError, preamble, printed, simulate
 
 # retention run: the preamble and the first data bits, below the receiver's threshold
 RETENTION_SHARE = 0.7
-RETENTION_STOP_S = 700e-9
 FRAME_START_S = 220e-9
 PULSE_WINDOW_S = (-2e-9, 15e-9)
 
@@ -22,6 +21,9 @@ NOISE_POINTS_PER_DECADE = 20
 
 # mismatch samples
 OFFSET_SEEDS = tuple(range(101, 117))
+# a quarter of the thresholds bench's triangle: the trigger's lag then shifts every sample's
+# threshold alike, by about 2 mV at its input, and leaves the spread
+SAMPLE_TRIANGLE_S = (0.25e-6, 0.75e-6, 1.25e-6)
 IDLE_FROM_S, IDLE_TO_S = 60e-9, 120e-9
 
 RESISTOR_MODELS = ("rhigh", "rppd")
@@ -29,12 +31,11 @@ SUBCIRCUIT_PATH = {"soplar_ext": "xrx.xcore.xext", "soplar_st": "xrx.xcore.xst",
                    "soplar_ls": "xrx.xls", "soplar_bias": "xrx.xbias"}
 
 
-def retention(env, chain_gain, utp_pin):
+def retention(env, chain_gain, utp_pin, attenuator):
     """Least chain response of the frame's pulses, from the far transmitter through the
     ladder, per volt of the burst's deepest dip and per unit of the lone pulse's chain gain."""
-    attenuator = amplitude.Attenuator(env)
     ratt = attenuator.resistance(RETENTION_SHARE * utp_pin)
-    text = amplitude.deck(env, ratt, False, RETENTION_STOP_S, None)
+    text = amplitude.deck(env, ratt, False, amplitude.PREAMBLE_STOP_S, None)
     text = text.replace("save v(pin)",
                         "save v(pin) v(xrx.xcore.outp) v(xrx.xcore.outn) v(rx_near)\n"
                         "set wr_singlescale\nset wr_vecnames")
@@ -43,7 +44,9 @@ def retention(env, chain_gain, utp_pin):
                         "let rx_out = v(rx_near)\nwrdata retention.dat pin diff rx_out")
     simulate(env, text, "retention")
     wave = measure.read_waveform(Path(env["SIGNOFF_DIR"]) / "retention.dat", ["pin", "diff", "rx_out"])
-    return frame_retention(wave, chain_gain, float(env["SIGNOFF_VDD"]) / 2)
+    found = frame_retention(wave, chain_gain, float(env["SIGNOFF_VDD"]) / 2)
+    attenuator.record(ratt, found[2])
+    return found
 
 
 def frame_retention(wave, chain_gain, threshold):
@@ -170,7 +173,7 @@ def offset_samples(env, chain_gain, seeds=OFFSET_SEEDS):
             raise RunError(f"mismatch sample {seed}: the receiver output is high at idle")
         idle = printed(log, "idle_diff", f"idle_{seed}")
         common = printed(log, "idle_common", f"idle_{seed}")
-        log = simulate(sample, thresholds.schmitt_deck(sample, common), f"schmitt_{seed}")
+        log = simulate(sample, thresholds.schmitt_deck(sample, common, SAMPLE_TRIANGLE_S), f"schmitt_{seed}")
         st_utp = printed(log, "st_utp", f"schmitt_{seed}")
         shifts.append((st_utp - idle) / chain_gain)
     return shifts, statistics.stdev(shifts)

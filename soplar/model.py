@@ -147,14 +147,15 @@ def figures(p):
             "min_amp_model_mv": least_error_free_amplitude(p) * 1e3}
 
 
-def parameters_at_corner(env, samples=True):
+def parameters_at_corner(env, samples=True, attenuator=None):
     """Every parameter from block runs at this corner."""
-    from soplar import blocks, thresholds
+    from soplar import amplitude, blocks, thresholds
 
     low, high, _ = thresholds.search(env)
     found = thresholds.figures(env, low, high)
     chain_gain = found["chain_gain"]
-    retention, pulses, depth = blocks.retention(env, chain_gain, found["utp_pin_mv"] * 1e-3)
+    retention, pulses, depth = blocks.retention(env, chain_gain, found["utp_pin_mv"] * 1e-3,
+                                                attenuator or amplitude.Attenuator(env))
     noise, resistors = blocks.receiver_noise(env)
     if samples:
         shifts, offset_sigma = blocks.offset_samples(env, chain_gain)

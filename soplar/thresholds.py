@@ -123,10 +123,10 @@ TRIANGLE_V = 0.5
 SOURCE_OHM = 9e3
 
 
-def schmitt_deck(env, common):
+def schmitt_deck(env, common, triangle=TRIANGLE_S):
     """The Schmitt trigger alone, fed a slow differential triangle about the receiver's idle
     level through the pair's output resistance, for its static thresholds."""
-    start, peak, end = (time * 1e9 for time in TRIANGLE_S)
+    start, peak, end = (time * 1e9 for time in triangle)
     half = TRIANGLE_V / 2
     half_vdd = float(env["SIGNOFF_VDD"]) / 2
     lines = preamble(env, "static thresholds of the schmitt trigger", [])
