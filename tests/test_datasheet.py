@@ -46,3 +46,8 @@ def test_bad_cells_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(area.AreaError):
         area.block_area_um2(path)
+
+
+def test_generated_files_name_their_source_from_build():
+    assert plots.project_path("/work/clone/build/signoff/soplar/spec/values.csv") == "build/signoff/soplar/spec/values.csv"
+    assert plots.project_path("elsewhere/values.csv") == "elsewhere/values.csv"

@@ -1,0 +1,273 @@
+SOPLAR datasheet
+================
+
+SOPLAR is a transceiver macro on IHP SG13G2 for active EEG electrode chips. Every node of a
+256-electrode cap shares one wire pair for its 1.2 V supply and for 20 Mb/s Manchester data.
+The transmitter sinks one 3 ns current pulse from the supply at each transition of its
+Manchester stream. The receiver of every other node sees the pulse as a dip on its own supply
+pin and turns it into one logic pulse, and the decoder recovers the bits from the spacing of
+those pulses.
+
+The receiver couples the pin through a level shifter and a capacitor into a self-biased
+inverter amplifier, and compares the amplifier's output with that of a quarter-size replica
+whose input is tied to its output. The replica tracks the inverter's trip point over supply,
+process and temperature, so the pulse is measured against a moving reference without a large
+RC filter on the supply. A differential Schmitt trigger with both thresholds above idle gives
+the logic pulse. The extractor and the Schmitt trigger form the drawn core.
+
+Figures are marked by their source: *extracted* (transistors, with the drawn core as
+extracted from its layout and the other blocks as schematics), *model* (the link model with
+parameters from block runs at the same corner) or *flow* (the decoder through the OpenROAD
+flow). Unless another run is named, every figure comes from the whole
+``signoff run signoff/soplar.toml`` that ``.ci/run`` made in a clean clone of commit
+b54c7af on 2026-12-24. The corners are:
+
+======== ======= ========= =======
+corner   process supply    temp
+======== ======= ========= =======
+tt       tt      1.20 V    27 C
+ss_cold  ss      1.08 V    -20 C
+ss_hot   ss      1.08 V    85 C
+ff_hot   ff      1.32 V    85 C
+======== ======= ========= =======
+
+Block diagram
+-------------
+
+::
+
+   supply pair ----+----------------------------------------------+---- other nodes
+                   | vdd                                          |
+      +------------+------------- soplar ------------------------+-------+
+      |  soplar_tx:  tx_in -> RC delay -> XNOR -> driver -> NMOS sink --> sink
+      |                                                                   |
+      |  soplar_rx:  soplar_ls -> C_in -> main inverter ---+              |
+      |              (tap and shunt)     rhigh || C_f      +-> pair -> outp, outn
+      |                                 replica inverter --+      soplar_ext
+      |              soplar_bias (ibias)            soplar_st -> rx_out --+--> soplar_dec
+      +-------------------------------------------------------------------+    (160 MHz)
+                                                                  data valid locked miss
+
+Pins
+----
+
+The analog node is the subcircuit ``soplar`` (``cells/soplar.spice``). The decoder
+``soplar_dec`` (``rtl/soplar_dec.sv``) is standard-cell logic in the same 1.2 V domain.
+
+======== ========= ======= ================== =============================================
+pin      direction domain  range              driven by, and loads
+======== ========= ======= ================== =============================================
+vdd      supply    vdd     1.08 to 1.32 V     the shared supply pair, droop included. The
+                                              receiver draws 267 uA at tt and the
+                                              transmitter sinks its pulses from it
+vss      supply    vss     0 V                the pair's return
+sink     analog    vdd     0 to vdd           drain of the transmitter's NMOS sink through
+                                              its rppd; tie to vdd at the node's pin
+tx_in    input     vdd     0 or vdd           the node's Manchester stream. Each edge gives
+                                              one pulse. The input gate is about 2 fF
+ibias    input     vdd     10 uA into the pin a reference current from the node's bias
+                                              generator into an NMOS diode
+rx_out   output    vdd     0 or vdd           Schmitt trigger output, one pulse a received
+                                              pulse; drives one sg13g2_buf_1 in front of
+                                              ``pulse``
+clk      input     vdd     160 MHz            the node's clock; any phase against the
+                                              transmitter's
+rst_n    input     vdd     0 or vdd           asynchronous clear, released synchronously to
+                                              ``clk``
+pulse    input     vdd     0 or vdd           ``rx_out`` through the buffer; toggles a
+                                              capture flip-flop
+data     output    vdd     0 or vdd           the decoded bit, settled when ``valid`` falls
+valid    output    vdd     0 or vdd           one pulse a decoded bit
+locked   output    vdd     0 or vdd           high from the lock in the preamble through
+                                              the frame's last bit
+miss     output    vdd     0 or vdd           a mid-bit pulse did not come in time
+======== ========= ======= ================== =============================================
+
+Operating conditions
+--------------------
+
+===================================== ============================================
+supply at the pins, droop included     1.08 to 1.32 V
+temperature                            -20 to 85 C
+bit rate                               20 Mb/s (40 Mb/s shown at tt only)
+decoder clock                          160 MHz, both edges used
+bias reference                         10 uA
+pulse at the receiving pin             40 mV least, at the transmitter's weakest
+                                       corner (ss, 1.08 V, 85 C) and 44 mV most
+frame                                  preamble 10101011, then 32 data bits
+===================================== ============================================
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical (tt) and maximum over the four corners. Limits are the specification's or,
+where marked *own*, the project's (a ceiling for the upper threshold, a floor for the front-end
+gain, a ceiling for the threshold spread).
+
+============================== ======= ======= ======= ============ ========= ==========
+characteristic                 min     typ     max     limit        unit      source
+============================== ======= ======= ======= ============ ========= ==========
+bit errors, 40-bit frame       0       0       0       0            bits      extracted
+bit errors, 30 mV pulses       0       0       0       stretch      bits      extracted
+bit errors, 40 Mb/s, tt                0               stretch      bits      extracted
+pulse at the near-end pin      42.1    52.3    58.6    40 least     mV        extracted
+receiver delay                 1.98    2.19    3.51    8 most       ns        extracted
+pin-referred upper threshold   15.4    15.4    21.2    24 most own  mV        extracted
+threshold spread (20 samples)          1.47            1.33 own     mV        extracted
+front-end pulse gain           3.18    4.26    4.54    2.5 own      V/V       extracted
+receiver current at idle               267             400 most     uA        extracted
+loop phase margin              87.7    90.8    93.4    45 least     deg       extracted
+start-up                       51      100     310     1000 most    ns        extracted
+log10 bit error rate, 40 mV    -113.9  -99.4   -79.6   -9 most      log10     model
+least error-free amplitude             20.9                         mV        extracted
+model agreement, tt                    4.1             25 most      %         model
+============================== ======= ======= ======= ============ ========= ==========
+
+The threshold spread is over 20 fixed-seed mismatch samples at tt and misses its limit (it is
+listed in ``signoff/pending``). At ss, 85 C and 1.08 V with best-case passives, a crossing
+outside CI (``make crossings``, extracted core, commit e7fa161), the upper threshold reaches
+24.6 mV against its 24 mV ceiling. The receiver shows no output edge under a 150 mV, 1 us
+droop or under 5 mV of 50 MHz ripple at any corner, nor under the ripple in any of 10
+mismatch samples at tt. A node away from the source end also sees the source's reflection of every
+dip. At the eighth ladder section the receiver's output is still high from the reflection when
+the next pulse arrives 25 ns later at tt, ss_cold and ss_hot, and the frame is lost
+(``link_section8``, pending). At ff_hot it decodes without error.
+
+Link model
+----------
+
+``soplar/model.py`` computes the bit error rate from the eye at the pin. The pulse reaching
+the Schmitt trigger is the pin amplitude times the chain's pulse gain. The eye margin is the
+amplitude times its retention (the weakest frame pulse's chain response against that of a
+lone pulse), less the pin-referred upper threshold and a 3-sigma untrimmed offset. A bit fails
+when either of its pulses is missed, when the trigger stays high because the offset and noise
+hold it above its lower threshold, or when noise at idle crosses the upper threshold. Each
+term is a Gaussian tail over the noise, and the rate is their sum. The ``model`` bench takes
+every parameter from block runs at the same corner: the thresholds and chain gain from the
+single-pulse bisection, the retention from the far transmitter's preamble through the ladder
+below threshold, the hysteresis from the Schmitt trigger alone, the offset from 16 fixed-seed
+mismatch samples of the idle level and the trigger's static threshold, and the noise from
+``.noise`` at the idle point over 1 MHz to 1 GHz. The extractor and trigger are switched by
+the signal, so the noise is an estimate, and the rhigh and rppd resistors are checked to
+contribute to it.
+
+Model figures by corner:
+
+=================================== ======= ======= ======= =======
+figure                              tt      ss_cold ss_hot  ff_hot
+=================================== ======= ======= ======= =======
+chain pulse gain (V/V)              7.47    8.05    5.53    4.99
+retention                           0.840   0.919   0.884   0.868
+upper threshold at the pin (mV)     15.4    16.7    21.2    18.5
+lower threshold at the pin (mV)     9.2     9.8     10.9    11.3
+hysteresis at the pin (mV)          1.09    1.57    1.60    1.06
+offset sigma, 16 samples (mV)       0.94    1.05    1.11    1.23
+noise at the pin, estimated (mV)    0.30    0.29    0.40    0.39
+eye margin at 40 mV (mV)            15.4    17.0    10.9    12.6
+log10 bit error rate at 40 mV       -99.4   -113.9  -79.6   -84.5
+least error-free amplitude (mV)     20      19      25.5    22.5
+=================================== ======= ======= ======= =======
+
+The least error-free amplitude is the model's answer to the transistors' 1 mV bisection on
+32-bit bursts: the least amplitude at which the burst is more likely free of errors than not,
+with no random offset, as in the nominal circuit that the transistors simulate. At tt the
+``sensitivity`` bench found 20.9 mV on transistors (four bursts) against 20 mV from the model,
+an error of 4.1% (limit 25%).
+
+The offset sigma from these samples (0.94 mV at tt) is smaller than the spread of
+the full threshold search over its own 20 samples (1.47 mV), which also holds the mismatch of
+the chain's pulse gain. With 1.47 mV in its place the eye at 40 mV would still exceed 24 noise
+sigmas at every corner.
+
+Current and area
+----------------
+
+Current is the ``blk_current`` bench at tt (``signoff sim signoff/soplar.toml blk_current --corner tt`` on commit 9ba0ec9), with each block of the receiver
+on its own ammeter; the sum equals the ``rx_current`` row. The drawn core's areas are its
+cells' boundaries. The schematic blocks' areas are estimates, twice the area of their devices
+with contacted diffusion (``python3 -m soplar.area``).
+
+================ ============= ========= ===================
+block            current at tt area      area source
+================ ============= ========= ===================
+soplar_ls        32.0 uA       2930 um2  estimate
+soplar_bias      24.7 uA       810 um2   estimate
+soplar_ext       159.4 uA      3809 um2  drawn
+soplar_st        51.1 uA       2380 um2  drawn
+soplar_tx        not measured  1120 um2  estimate
+soplar_dec       0.47 mW       7804 um2  flow, core area
+================ ============= ========= ===================
+
+Decoder
+-------
+
+Each receiver pulse toggles a capture flip-flop, which three flip-flops of the 160 MHz domain
+synchronise on both clock edges, so intervals are timed in 3.125 ns units. The preamble locks
+the bit phase and the final 11 marks the start of data. A pulse inside the half-bit window
+(7 to 9 units) or the bit window (15 to 17 units) after the last accepted one is taken, and any
+other pulse is ignored, so the reflection that follows a real pulse is rejected while it lags
+by 18.75 ns or less. A mid-bit pulse that does not arrive within nine cycles raises ``miss``.
+
+The self-checking testbench (``tb/soplar_dec_tb.sv``) compares the decoder with a reference
+model written apart from it over PRBS7, all-zeros, all-ones and alternating frames, a
+transmitter clock 1% slow and fast, arrival phases swept over a clock period, jitter, lost
+mid-bit pulses, reflections and reset in mid-frame. It runs 1169 cases at 20 and 40 Mb/s
+and finds the decoder equal to the model in every one. 73 of them still fail on the decoded
+data and are listed in ``tb/known_misses.txt``: every one has a reflection 19 or 20 ns behind
+its pulse. On the 3.125 ns grid such a reflection can measure 7 units, as the shortest real
+half bit (1% fast with 0.5 ns of jitter, 23.75 ns) also does, so it is taken for a half bit.
+A node whose reflection lags by more than 18.75 ns can lose its frame. The reset test
+(``tb/soplar_dec_reset_tb.sv``) finds no output unknown after reset.
+
+The flow (``flow/run.sh``) takes ``soplar_dec`` through the kit's stock OpenROAD flow at
+160 MHz in sg13g2_stdcell and times the routed design at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries one at a time, with a 5% derate and re-extracted parasitics.
+
+===================================== ================
+route violations                      0
+worst setup slack                     0.50 ns
+worst hold slack                      0.13 ns
+power, fast library, default activity 0.47 mW
+cells (fill excluded)                 222
+core area                             7804 um2
+===================================== ================
+
+The constraints (``flow/constraint.sdc``) treat ``pulse`` as a clock of 5 ns, the closest
+spacing of a reflection and the next pulse, and bound the capture flip-flop's paths into the
+synchroniser at 1 ns with no hold check. ``rst_n`` is timed against ``clk``, because the
+decoder has no reset synchroniser of its own, so the integrating design must release it
+synchronously. Parasitics are extracted from the routed database with the kit's nominal rules,
+with capacitance scaled by 1.12 at the slow library and 0.88 at the fast one. The power uses
+OpenSTA's default activity and counts ``pulse`` as a 200 MHz clock, which overstates the one
+flip-flop that it drives. The flow's LVS and a DRC of its GDS were not run; the violation count
+is the detailed router's own.
+
+The decoder's own switching current is not simulated in the link benches, because d_cosim
+logic draws none. Its 160 MHz content reaches the receiver's pin like ripple. The receiver was
+shown to ignore 5 mV of 50 MHz ripple, so the decoder's supply current must be kept off the
+receiving pin, or filtered, to below 5 mV there.
+
+Curves
+------
+
+Generated by ``make plots`` (``soplar/plots.py``) from the run's ``spec/values.csv`` and the
+model bench's parameters.
+
+.. figure:: plots/pulse.png
+
+   The far transmitter's pulse at the near-end pin (link bench), at the inverter against the
+   replica (times the front-end gain) and at the Schmitt trigger's input (times the chain's
+   pulse gain).
+
+.. figure:: plots/thresholds.png
+
+   Pin-referred upper threshold of a single 3 ns pulse (transistors) and the lower threshold
+   (the Schmitt trigger's static one over the chain gain, model).
+
+.. figure:: plots/ber.png
+
+   Bit error rate against pulse amplitude at the pin, model, every corner.
+
+.. figure:: layout.png
+
+   The drawn core: the extractor (left) and the Schmitt trigger (right).

@@ -10,6 +10,10 @@ measured against a trip point that tracks supply, process and temperature. A dif
 Schmitt trigger with both thresholds above idle turns each pulse into one logic pulse, and a
 SystemVerilog decoder recovers the bits from the pulse spacing.
 
+The reference manual for integrating the macro, with its pins, characteristics over the corners
+and curves, is the [datasheet](doc/datasheet.rst). The project is under the Apache License 2.0
+([LICENSE](LICENSE)).
+
 ```
  bench supply 10 ohm --+-- ladder: 10 x (25 nH, 0.05 ohm, 10 pF) --+-- far end
  (remote sense)        |   50 ohm + 10 nF at each end               |
@@ -27,16 +31,17 @@ SystemVerilog decoder recovers the bits from the pulse spacing.
 ## Results
 
 Every figure in the first table is from the whole `signoff run signoff/soplar.toml` that
-`.ci/run` made in a clean clone of commit 6fbbd76 on 2026-12-24. The extractor and the Schmitt
+`.ci/run` made in a clean clone of commit b54c7af on 2026-12-24. The extractor and the Schmitt
 trigger are simulated as extracted from their drawn layout; the transmitter, level shifter and
-bias are schematics. Limits are the specification's; rows marked "own" are the project's own.
+bias are schematics. The `ber` figures come from the link model, with parameters from block runs
+at the same corner. Limits are the specification's; rows marked "own" are the project's own.
 The run's last line was `SIGNOFF OPEN`, which is not a sign-off: everything that it left unmet
 is listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | link_typical, link | 0 bit errors | 0 | 0 | 0 | 0 |
-| delay | 8 ns at most | 2.21 ns | 2.95 ns | 3.53 ns | 1.98 ns |
+| delay | 8 ns at most | 2.19 ns | 2.93 ns | 3.51 ns | 1.98 ns |
 | droop | 0 edges | 0 | 0 | 0 | 0 |
 | ripple | 0 edges | 0 | 0 | 0 | 0 |
 | ripple_mismatch | 0 edges, 10 samples at tt | 0 in every sample | | | |
@@ -47,23 +52,35 @@ is listed in `signoff/pending`.
 | utp_pin (own) | 24 mV most | 15.4 mV | 16.7 mV | 21.2 mV | 18.5 mV |
 | utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 1.47 mV (open) | | | |
 | frontend_gain (own) | 2.5 least | 4.26 | 4.54 | 3.63 | 3.18 |
-| ext_tail_margin (own) | 0 V least | 125 mV | 12 mV | 44 mV | 263 mV |
-| st_tail_margin (own) | 0 V least | 227 mV | 17 mV | 106 mV | 456 mV |
+| ext_tail_margin (own) | 0 V least | 125 mV | 11 mV | 44 mV | 263 mV |
+| st_tail_margin (own) | 0 V least | 227 mV | 17 mV | 106 mV | 457 mV |
 | link_section8 (own) | 0 bit errors | 28 (open) | 28 (open) | 28 (open) | 0 |
 | reflection_recovery (own) | 0 lost pulses | 3 (open) | 3 (open) | 3 (open) | 0 |
 | link_40m (stretch) | 0 bit errors, tt | 0 |  |  |  |
 | link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 0 |
-| ber, model_agreement | model | not built | | | |
-| decoder rows | logic | not built | | | |
+| ber (model) | log10 of -9 at most | -99.4 | -113.9 | -79.6 | -84.5 |
+| model_agreement | 25% at most, tt | 4.1% | | | |
+| decoder_bench | 0 failures | 0, 73 listed misses | | | |
+| decoder_reset | 0 unknown outputs | 0 | | | |
+| decoder_route | 0 violations | 0 | | | |
+| decoder_setup, decoder_hold | 0 ns least, slow and fast libraries | 0.50 ns, 0.13 ns | | | |
 
-In the `reflection` bench the output goes low 30.9 to 36.4 ns after the real pulse at tt,
-ss_cold and ss_hot, against 25 ns, and 26.4 ns at ff_hot, where no pulse is lost. The tail
+The model's least error-free amplitude at tt is 20 mV against 20.9 mV from the transistors'
+1 mV bisection on 32-bit bursts (the `sensitivity` bench, four bursts). The decoder's bench
+runs 1169 cases and lists 73 as misses in `tb/known_misses.txt`: reflections 19 or 20 ns behind
+a pulse, which the decoder can take for a half bit (row `decoder_reflection_20ns` in
+`signoff/pending`). Its flow gives 222 cells on 7804 um2 and estimates 0.47 mW at the fast
+library with default activity. The planted faults (a grounded extractor tail, a quarter-size
+level-shifter shunt capacitor aimed at `ber`, an off-by-one decoder window, and an open
+feedback capacitor in the core's layout) were each caught.
+
+In the `reflection` bench the output goes low 30.9 to 36.3 ns after the real pulse at tt,
+ss_cold and ss_hot, against 25 ns, and 26.6 ns at ff_hot, where no pulse is lost. The tail
 margins are read from copies of one tail unit held at the tail's own voltages
 (`benches/tails.spice`). `signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and
 its own bench) gave `SIGNOFF PASS` in the same run, with 3809 um2 for the extractor and
-2380 um2 for the Schmitt trigger. `.ci/run` took 22.9 minutes on 8 cores, 20.7 of them in the
-spec check. The run before it, of commit 877af15, took 30.8 minutes with one scratch link run
-beside it for its first minutes; the spread between the two was not examined further.
+2380 um2 for the Schmitt trigger. `.ci/run` took 20.6 minutes on 8 cores, 15.9 of them in the
+spec check and 3.3 in the faults.
 
 ### Runs outside CI
 
@@ -114,7 +131,8 @@ kit's PCells; `make png` renders the picture from `build/layout/soplar_core.gds`
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Python 3,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
+the IHP SG13G2 kit under `$PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (for the decoder), and `signoff`, the project's sign-off command. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
@@ -125,7 +143,10 @@ failed is on the pending list.
 mismatch samples, `make crossings` each block's shortest bench at the crossings of
 `benches/crossings.toml`, and `make sections` the link at sections 2, 5 and 10. `make layout`
 draws the core into `build/layout/`, `make png` renders `doc/layout.png`, and `make drc`, `lvs`
-and `pex` run `signoff/core.toml`. `make model` stops with a message until the model is built. `make ci` runs `.ci/run`, which builds from source, runs the tests,
+and `pex` run `signoff/core.toml`. `make model` runs the link model's bench at every corner,
+prints its figures and draws its error rate curves into `build/model/`. `make rtl` runs the
+decoder's Icarus bench, its reset test and its flow. `make plots` draws the datasheet's curves
+into `doc/plots/` from the last whole `signoff run` of `signoff/soplar.toml`. `make ci` runs `.ci/run`, which builds from source, runs the tests,
 runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on
 `SIGNOFF FAIL` or `ERROR`.
 
@@ -142,17 +163,19 @@ last line reads `SIGNOFF PASS` is signed off.
 | block | subcircuit | ports | current at tt |
 |---|---|---|---|
 | transmitter | `soplar_tx` | `tx_in sink vdd vss` | |
-| level shifter | `soplar_ls` | `out vdd vss` | |
-| bias mirrors | `soplar_bias` | `ibias nb_ext nb_st pb_ext vdd vss` | 10 uA reference in |
-| extractor | `soplar_ext` | `in nbias pbias outp outn vdd vss` | |
-| Schmitt trigger | `soplar_st` | `inp inn nbias out vdd vss` | |
+| level shifter | `soplar_ls` | `out vdd vss` | 32.0 uA |
+| bias mirrors | `soplar_bias` | `ibias nb_ext nb_st pb_ext vdd vss` | 24.7 uA, 10 uA reference included |
+| extractor | `soplar_ext` | `in nbias pbias outp outn vdd vss` | 159.4 uA |
+| Schmitt trigger | `soplar_st` | `inp inn nbias out vdd vss` | 51.1 uA |
 | core | `soplar_core` | `in nb_ext pb_ext nb_st out vdd vss` | |
 | receiver | `soplar_rx` | `ibias rx_out vdd vss` | 267 uA in all |
 | node | `soplar` | `tx_in sink rx_out ibias vdd vss` | |
 | decoder | `soplar_dec` | `clk rst_n pulse data valid locked miss` | not simulated (d_cosim) |
 
-The receiver's current is the `current` row of the CI run above (tt, extracted core). The block
-benches ran only at the crossings: `blk_st` draws 50.9 uA at tt_low and 51.3 uA at tt_high,
+The receiver's current is the `current` row of the CI run above (tt, extracted core). The
+blocks' currents are from `signoff sim signoff/soplar.toml blk_current --corner tt` on commit
+9ba0ec9, which puts each block on its own ammeter; they add up to the same 267.2 uA. The other
+block benches ran only at the crossings: `blk_st` draws 50.9 uA at tt_low and 51.3 uA at tt_high,
 and `blk_tx` sinks 5.7 and 7.2 mA at the pulse's peak there (table above); neither ran at tt.
 
 ## Project tree
@@ -162,10 +185,12 @@ and `blk_tx` sinks 5.7 and 7.2 mA at the pulse's peak there (table above); neith
 | `cells/` | one subcircuit per file |
 | `benches/` | ngspice decks, the ladder, the bench supply and channel |
 | `rtl/` | decoder and its d_cosim wrapper |
-| `soplar/` | Python: stimulus, measurements, amplitude searches |
+| `tb/` | the decoder's self-checking bench, reference model and reset test |
+| `flow/` | the decoder's OpenROAD flow settings, constraints and script |
+| `soplar/` | Python: stimulus, measurements, amplitude searches, the link model and its block runs, plots |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review and design notes |
 
 The error counter, the transition counter, the start-up time and the delay measurement in
 `soplar/measure.py` are product code that the benches run as `post` scripts. Generated stimulus
