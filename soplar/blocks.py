@@ -76,6 +76,7 @@ def frame_retention(wave, chain_gain, threshold):
 def noise_deck(env):
     lines = preamble(env, "receiver noise at idle", ["cells/soplar_core.spice", "cells/soplar_rx.spice"])
     low, high = NOISE_BAND_HZ
+    # ngspice's default solver, named so that no start-up file can swap in KLU, which breaks .noise
     lines += [".options sparse",
               "vsrc src 0 dc {vdd} ac 1",
               *thresholds.RECEIVER,
