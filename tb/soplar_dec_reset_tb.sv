@@ -1,13 +1,7 @@
 `timescale 1ps / 1ps
 
-// Reset test of the Manchester decoder at 20 and 40 Mb/s: from the moment rst_n first falls,
-// no output (data, valid, locked, miss) of either decoder may be unknown.
-//
-// The clock runs from the start. rst_n and pulse start unknown; before reset, pulse goes in and
-// out of unknown with rst_n unknown and then high, and it is unknown when rst_n falls. Both
-// decoders then receive frames while rst_n is still low and after it rises. A second reset falls in mid-frame and rises while a pulse is high. Every output is
-// sampled on both clock edges and on each of its own changes. The last line is
-// "unknown_outputs = N", the number of outputs that were ever unknown after reset.
+// rst_n and pulse start unknown, so only the reset can clear the outputs. Every output is
+// sampled on both clock edges and on each of its own changes.
 
 module soplar_dec_reset_tb;
 

@@ -1,22 +1,8 @@
 `timescale 1ps / 1ps
 
-// Self-checking bench of the Manchester decoder at 20 and 40 Mb/s.
-//
-// A transmitter model sends frames (preamble 10101011 first bit first, then 32 data bits) as
-// one 3 ns pulse per transition of a Manchester line that idles low, where a one rises at
-// mid-bit. Each case is a named frame, sent after a reset of the decoder, sometimes with a
-// clean frame after it. At every falling clock edge the decoder's data, valid, locked and miss
-// must equal the reference model's, and each frame's decoded bits must match what was sent:
-//   clean     the frame decodes whole and raises no miss
-//   missing   the mid-bit pulse of one bit is not sent: the bits before it decode, miss rises,
-//             and the next frame decodes whole
-//   echo      each pulse is followed by a false pulse 12 to 20 ns later, which must be ignored
-//   reset     rst_n falls in mid-frame while pulses go on, and the next frame decodes whole
-// Rates: the transmitter's bit clock nominal, 1% slow and 1% fast against 160 MHz. Start
-// phases sweep the clock period; jitter is uniform within 0.5 ns from a fixed seed.
-//
-// Cases named in the file given by +listed=FILE (one name first on each line) are run and
-// reported as listed misses, and are not counted. The last line is "failures = N".
+// The transmitter's Manchester line idles low and a one rises at mid-bit; each transition
+// gives one 3 ns pulse. Cases named in the file given by +listed=FILE are run and reported as
+// listed misses, and are not counted in failures.
 
 module soplar_dec_tb;
 
