@@ -102,26 +102,11 @@ def bisect(env, start, attenuator):
         runs.append((depth, errors))
         return depth, errors == 0
 
-    low, low_ok = passes(start - BRACKET_V)
-    high, high_ok = passes(start + BRACKET_V)
-    for _ in range(WIDENINGS):
-        if low_ok and high_ok:
-            high, low = low, None
-            low, low_ok = passes(high - 2 * BRACKET_V)
-        elif not low_ok and not high_ok:
-            low = high
-            high, high_ok = passes(low + 2 * BRACKET_V)
-        else:
-            break
-    if low_ok or not high_ok:
-        raise RunError(f"no bracket after {WIDENINGS} widenings: {runs}")
-    while high - low > RESOLUTION_V:
-        depth, ok = passes((high + low) / 2)
-        if ok:
-            high = depth
-        else:
-            low = depth
-    return high, runs
+    try:
+        least = model.least_passing(passes, start, BRACKET_V, RESOLUTION_V, WIDENINGS)
+    except ValueError as error:
+        raise RunError(f"{error}: {runs}") from None
+    return least, runs
 
 
 def main(argv=None):

@@ -20,6 +20,7 @@ SPECIFIED_AMPLITUDE = 40e-3
 
 AMPLITUDE_START = 20e-3
 AMPLITUDE_STEP = 1e-3
+AMPLITUDE_WIDENINGS = 125
 
 
 @dataclass
@@ -112,24 +113,42 @@ def burst_error_free(amplitude_v, p, offset_v=0.0):
     return burst < BURST_ERROR_FREE
 
 
-def least_error_free_amplitude(p):
-    """The transistors' 1 mV bisection, run on the model."""
-    low, high = AMPLITUDE_START - 4 * AMPLITUDE_STEP, AMPLITUDE_START + 4 * AMPLITUDE_STEP
-    while burst_error_free(low, p):
-        low, high = low - 8 * AMPLITUDE_STEP, low
-        if low <= 0:
-            raise ValueError("the model is error-free at any amplitude")
-    while not burst_error_free(high, p):
-        low, high = high, high + 8 * AMPLITUDE_STEP
-        if high > 1.0:
-            raise ValueError("the model has errors at any amplitude")
-    while high - low > AMPLITUDE_STEP:
-        middle = (high + low) / 2
-        if burst_error_free(middle, p):
-            high = middle
+def least_passing(passes, start, bracket, resolution, widenings):
+    """Least level that passes, to the resolution. passes(level) returns the level that was
+    reached and whether it passed. The bracket starts about the start level and widens while
+    both ends agree."""
+    low, low_ok = passes(start - bracket)
+    high, high_ok = passes(start + bracket)
+    for _ in range(widenings):
+        if low_ok and high_ok:
+            high = low
+            low, low_ok = passes(high - 2 * bracket)
+        elif not low_ok and not high_ok:
+            low = high
+            high, high_ok = passes(low + 2 * bracket)
         else:
-            low = middle
+            break
+    if low_ok or not high_ok:
+        raise ValueError(f"no bracket after {widenings} widenings from {start * 1e3:.1f} mV")
+    while high - low > resolution:
+        level, ok = passes((high + low) / 2)
+        if ok:
+            high = level
+        else:
+            low = level
     return high
+
+
+def least_error_free_amplitude(p):
+    """The transistors' 1 mV bisection, run on the model between 0 and 1 V."""
+    def passes(amplitude_v):
+        if amplitude_v <= 0:
+            raise ValueError("the model is error-free at any amplitude")
+        if amplitude_v > 1.0:
+            raise ValueError("the model has errors at any amplitude")
+        return amplitude_v, burst_error_free(amplitude_v, p)
+
+    return least_passing(passes, AMPLITUDE_START, 4 * AMPLITUDE_STEP, AMPLITUDE_STEP, AMPLITUDE_WIDENINGS)
 
 
 def figures(p):
