@@ -26,8 +26,14 @@ def deck(env, ratt, decode, stop_s, data_name):
         lines += [f'.include "{ROOT / "benches/decoder.spice"}"',
                   f'.model dec d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/soplar_dec.vvp"}"] delay=1e-12',
                   "xdec rx_buf data valid locked miss soplar_bench_dec"]
+    if decode:
+        saved = "v(pin) v(data) v(valid) v(miss) v(locked)"
+    elif data_name:
+        saved = "v(pin) v(xrx.xcore.outp) v(xrx.xcore.outn) v(rx_near)"
+    else:
+        saved = "v(pin)"
     lines += [".control",
-              "save v(pin) v(data) v(valid) v(miss) v(locked)" if decode else "save v(pin)",
+              f"save {saved}",
               f"tran 50p {stop_s * 1e9:.0f}n 0 50p",
               "meas tran cal_idle avg v(pin) from=150n to=220n",
               f"meas tran cal_low min v(pin) from=220n to={stop_s * 1e9:.0f}n",
@@ -37,6 +43,11 @@ def deck(env, ratt, decode, stop_s, data_name):
         lines += ["set wr_singlescale", "set wr_vecnames",
                   "let data = v(data)", "let valid = v(valid)", "let miss = v(miss)", "let locked = v(locked)",
                   f"wrdata {data_name} data valid miss locked"]
+    elif data_name:
+        # the pin, the Schmitt trigger's input and the receiver output, without the decoder
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  "let pin = v(pin)", "let diff = v(xrx.xcore.outp) - v(xrx.xcore.outn)", "let rx_out = v(rx_near)",
+                  f"wrdata {data_name} pin diff rx_out"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -35,14 +35,7 @@ def retention(env, chain_gain, utp_pin, attenuator):
     """Least chain response of the frame's pulses, from the far transmitter through the
     ladder, per volt of the burst's deepest dip and per unit of the lone pulse's chain gain."""
     ratt = attenuator.resistance(RETENTION_SHARE * utp_pin)
-    text = amplitude.deck(env, ratt, False, amplitude.PREAMBLE_STOP_S, None)
-    text = text.replace("save v(pin)",
-                        "save v(pin) v(xrx.xcore.outp) v(xrx.xcore.outn) v(rx_near)\n"
-                        "set wr_singlescale\nset wr_vecnames")
-    text = text.replace("print depth_v",
-                        "print depth_v\nlet pin = v(pin)\nlet diff = v(xrx.xcore.outp) - v(xrx.xcore.outn)\n"
-                        "let rx_out = v(rx_near)\nwrdata retention.dat pin diff rx_out")
-    simulate(env, text, "retention")
+    simulate(env, amplitude.deck(env, ratt, False, amplitude.PREAMBLE_STOP_S, "retention.dat"), "retention")
     wave = measure.read_waveform(Path(env["SIGNOFF_DIR"]) / "retention.dat", ["pin", "diff", "rx_out"])
     found = frame_retention(wave, chain_gain, float(env["SIGNOFF_VDD"]) / 2)
     attenuator.record(ratt, found[2])
@@ -117,18 +110,22 @@ def receiver_noise(env):
     contributions = {name: float(value) for name, value in
                      re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M)
                      if not name.endswith(("_thermal", "_1overf", "_flicker"))}
-    paths = resistor_paths(env["SIGNOFF_NETLIST"])
+    return total, resistor_noise(contributions, resistor_paths(env["SIGNOFF_NETLIST"]))
+
+
+def resistor_noise(contributions, paths):
+    """Root-sum-square noise of every rhigh and of every rppd, from .noise's totals by device.
+    A device inside a resistor's subcircuit is named NAME.PATH.DEVICE, with NAME one letter."""
     by_model = {}
     for model, instances in paths.items():
         if not instances:
             raise RunError(f"no {model} found in the receiver's netlist")
         found = [value for name, value in contributions.items()
-                 if any(name.startswith(f"{prefix}.") and name[len(prefix) + 1:].startswith(instance)
-                        for instance in instances for prefix in ("n", "r"))]
+                 if name[1:2] == "." and any(name[2:].startswith(f"{instance}.") for instance in instances)]
         by_model[model] = math.sqrt(sum(value ** 2 for value in found))
         if not found or by_model[model] <= 0:
             raise RunError(f".noise lists no noise from the {model} resistors")
-    return total, by_model
+    return by_model
 
 
 def mismatch_header(header, seed):

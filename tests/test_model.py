@@ -186,3 +186,18 @@ def test_resistor_paths(tmp_path):
                        ".subckt other a b\nxr a b vss rppd w=1u l=1u\n.ends\n")
     paths = blocks.resistor_paths(netlist)
     assert paths == {"rhigh": ["xrx.xcore.xext.x7", "xrx.xbias.xrt"], "rppd": ["xrx.xcore.xext.x17"]}
+
+
+def test_resistor_noise_takes_whole_instance_names():
+    contributions = {"n.xrx.xcore.xext.x7.nr1": 3e-6, "n.xrx.xcore.xext.x70.nsg13_lv_nmos": 4e-6,
+                     "r.xrx.xcore.xext.x17.r1": 4e-6, "rsrc": 9e-6}
+    paths = {"rhigh": ["xrx.xcore.xext.x7"], "rppd": ["xrx.xcore.xext.x17"]}
+    assert blocks.resistor_noise(contributions, paths) == {"rhigh": pytest.approx(3e-6), "rppd": pytest.approx(4e-6)}
+
+
+@pytest.mark.parametrize("paths", [{"rhigh": [], "rppd": ["xrx.xcore.xext.x17"]},
+                                   {"rhigh": ["xrx.xcore.xext.x8"], "rppd": ["xrx.xcore.xext.x17"]}])
+def test_resistors_without_noise_fail(paths):
+    contributions = {"n.xrx.xcore.xext.x7.nr1": 3e-6, "r.xrx.xcore.xext.x17.r1": 4e-6}
+    with pytest.raises(RunError):
+        blocks.resistor_noise(contributions, paths)
