@@ -360,3 +360,11 @@ Offset from mismatch samples below the threshold spread
    ``utp_pin_sigma`` row). The search also holds the mismatch of the chain's pulse gain and of
    the trigger's dynamic threshold. Not changed in the model; with 1.47 mV the eye at 40 mV
    still holds more than 24 noise sigmas at every corner.
+
+Resistor noise figure took in transistors
+   The model bench matched .noise's device totals to the rhigh and rppd instances by name
+   prefix, so the rppd instance ``x2`` of the extractor also took ``x21`` to ``x29``, and
+   ``x1`` and ``x5`` of the Schmitt trigger took MOS devices too. ``noise_rppd_uv`` read
+   1838.7 uV at tt (CI run of commit b54c7af); with whole instance names it reads 849.5 uV
+   (``signoff sim signoff/soplar.toml model --corner tt``, commit bb48d44). rhigh, the noise
+   total and every other figure are unchanged, and both resistor kinds still contribute.
