@@ -1,5 +1,8 @@
 SOPLAR receiver current at idle by block, bias reference included
 .include benches/ladder.spice
+* the blocks of the drawn core, as schematics, each on its own ammeter
+.include cells/soplar_ext.spice
+.include cells/soplar_st.spice
 
 vsup src 0 dc {vdd}
 rsup src pin 10

@@ -1,5 +1,4 @@
 SOPLAR core delay for a 100 mV, 3 ns dip at the input through 1 kohm
-.include cells/soplar_core.spice
 .include cells/soplar_bias.spice
 
 .param dip=0.1 mid={vdd/2}

@@ -1,5 +1,4 @@
 SOPLAR receiver current at idle, bias reference included, transmitter excluded
-.include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include benches/ladder.spice
 

@@ -1,5 +1,4 @@
 SOPLAR droop: 150 mV, 1 us droop with 200 ns edges at the near pin, then two marker pulses
-.include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include cells/soplar.spice
 .include benches/ladder.spice

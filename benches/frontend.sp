@@ -1,5 +1,4 @@
 SOPLAR front-end pulse gains for a 40 mV, 3 ns dip at the receiver pin
-.include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 
 * the pin's source impedance at pulse frequencies: 10 ohm source beside two 50 ohm lines
@@ -12,10 +11,10 @@ xrx ib rx_out pin 0 soplar_rx
 xbuf rx_buf rx_out pin 0 sg13g2_buf_1
 
 .control
-save v(pin) v(xrx.ls) v(xrx.xcore.xext.gate) v(xrx.xcore.xext.main) v(xrx.xcore.xext.ref) v(xrx.xcore.outp) v(xrx.xcore.outn)
+save v(pin) v(xrx.ls) v(xrx.xcore.xext_gate) v(xrx.xcore.xext_main) v(xrx.xcore.xext_ref) v(xrx.xcore.outp) v(xrx.xcore.outn)
 tran 20p 160n 0 20p
-let fe = v(xrx.xcore.xext.main) - v(xrx.xcore.xext.ref)
-let gin = v(xrx.xcore.xext.gate) - v(xrx.xcore.xext.ref)
+let fe = v(xrx.xcore.xext_main) - v(xrx.xcore.xext_ref)
+let gin = v(xrx.xcore.xext_gate) - v(xrx.xcore.xext_ref)
 let pair = v(xrx.xcore.outp) - v(xrx.xcore.outn)
 meas tran pin_idle avg v(pin) from=80n to=99n
 meas tran pin_low min v(pin) from=99n to=110n

@@ -4,13 +4,14 @@ SOPLAR link: far-end node to near-end node, preamble and 32 PRBS7 bits at 20 Mb/
 xdec rx_buf data valid locked miss soplar_bench_dec
 
 * one tail unit of each tail, copied at the tails' own voltages
-xcpx xnear.xrx.xcore.xext.tail xnear.xrx.nb_ext soplar_tail_copy
-xcps xnear.xrx.xcore.xst.tail xnear.xrx.nb_st soplar_tail_copy
+xcpx xnear.xrx.xcore.xext_tail xnear.xrx.nb_ext soplar_tail_copy
+xcps xnear.xrx.xcore.xst_tail xnear.xrx.nb_st soplar_tail_copy
 
 .control
 set rxpin = pin
-set ext_tail = xnear.xrx.xcore.xext.tail
-set st_tail = xnear.xrx.xcore.xst.tail
+set rxout = rx_near
+set ext_tail = xnear.xrx.xcore.xext_tail
+set st_tail = xnear.xrx.xcore.xst_tail
 set ext_vdss = @n.xcpx.xm.nsg13_lv_nmos[vdss]
 set st_vdss = @n.xcps.xm.nsg13_lv_nmos[vdss]
 set stop = 2400n

@@ -2,7 +2,6 @@
 * supply is $rxpin receives it; each deck feeds the decoder from that node and names its tails.
 * The drawn cells' devices lose their names in extraction, so each deck places the tail copies
 * of benches/tails.spice on its receiving node and reads their saturation voltages.
-.include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include cells/soplar.spice
 .include benches/ladder.spice
@@ -13,7 +12,7 @@
 vsup src_set 0 dc {vdd}
 
 .control
-save v(src) v($rxpin) v(data) v(valid) v(miss) v(locked) v($ext_tail) v($st_tail) $ext_vdss $st_vdss
+save v(src) v($rxpin) v($rxout) v(data) v(valid) v(miss) v(locked) v($ext_tail) v($st_tail) $ext_vdss $st_vdss
 tran 50p $stop 0 50p
 meas tran pin_idle_v avg v($rxpin) from=150n to=200n
 meas tran pin_dip_v min v($rxpin) from=200n to=$frame_end
@@ -29,5 +28,6 @@ let data = v(data)
 let valid = v(valid)
 let miss = v(miss)
 let locked = v(locked)
-wrdata $waveform data valid miss locked
+let rx_out = v($rxout)
+wrdata $waveform data valid miss locked rx_out
 .endc

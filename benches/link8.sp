@@ -12,13 +12,14 @@ cbufm rx_buf_mid 0 5f
 xdec rx_buf_mid data valid locked miss soplar_bench_dec
 
 * one tail unit of each tail, copied at the tails' own voltages
-xcpx xmid.xrx.xcore.xext.tail xmid.xrx.nb_ext soplar_tail_copy
-xcps xmid.xrx.xcore.xst.tail xmid.xrx.nb_st soplar_tail_copy
+xcpx xmid.xrx.xcore.xext_tail xmid.xrx.nb_ext soplar_tail_copy
+xcps xmid.xrx.xcore.xst_tail xmid.xrx.nb_st soplar_tail_copy
 
 .control
 set rxpin = sec8
-set ext_tail = xmid.xrx.xcore.xext.tail
-set st_tail = xmid.xrx.xcore.xst.tail
+set rxout = rx_mid
+set ext_tail = xmid.xrx.xcore.xext_tail
+set st_tail = xmid.xrx.xcore.xst_tail
 set ext_vdss = @n.xcpx.xm.nsg13_lv_nmos[vdss]
 set st_vdss = @n.xcps.xm.nsg13_lv_nmos[vdss]
 set stop = 2400n

@@ -1,5 +1,4 @@
 SOPLAR reflection: a node beside the far-end transmitter hears half-bit and bit spaced pulses
-.include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include cells/soplar.spice
 .include benches/ladder.spice

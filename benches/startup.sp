@@ -1,5 +1,4 @@
 SOPLAR start-up: supply ramp from 0 at the source, then a marker pulse from the far end
-.include cells/soplar_core.spice
 .include cells/soplar_rx.spice
 .include cells/soplar.spice
 .include benches/ladder.spice
@@ -12,7 +11,7 @@ SOPLAR start-up: supply ramp from 0 at the source, then a marker pulse from the 
 vsup src_set 0 pwl(0 {vstart} 10n {vstart} 210n {vdd+vadj})
 
 .control
-save v(hold) v(pin) v(rx_near) v(xnear.xrx.xcore.xext.main) v(xnear.xrx.xcore.xext.ref)
+save v(hold) v(pin) v(rx_near) v(xnear.xrx.xcore.xext_main) v(xnear.xrx.xcore.xext_ref)
 op
 let adj = v(hold)
 alterparam vadj = $&adj
@@ -22,7 +21,7 @@ tran 50p 1470n 0 200p
 meas tran pin_idle_v avg v(pin) from=1200n to=1300n
 set wr_singlescale
 set wr_vecnames
-let fe = v(xnear.xrx.xcore.xext.main) - v(xnear.xrx.xcore.xext.ref)
+let fe = v(xnear.xrx.xcore.xext_main) - v(xnear.xrx.xcore.xext_ref)
 let rx_out = v(rx_near)
 wrdata startup.dat fe rx_out
 .endc

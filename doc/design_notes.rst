@@ -113,6 +113,12 @@ Threshold spread on a new mismatch draw
    attempts (the 38 um shunt above, 45 um and 41 um): every step of pulse gain that lowers the
    pin-referred spread also slows the release after the reflection at ff_hot.
 
+   With the core drawn and extracted as one cell, the extraction numbers the devices in
+   another order, and the same sizes give 1.14 mV over the 20 samples (``signoff run
+   signoff/soplar.toml`` of the working tree before the commit that drew the core as one cell).
+   The row is met on this draw, but with the sigma's own standard error near 16% a later draw
+   can miss it again.
+
 Threshold above 24 mV at ss, 85 C with fast passives
    ``make crossings`` (extracted core, commit e7fa161 with the tail copies below) gave
    ``utp_pin_mv`` 24.6 mV at ss_hot_bcs, the only crossing above 24 mV (13.1 to 19.5 mV at
@@ -225,31 +231,174 @@ Second output pulse at nodes away from the source
 
 Receiver still high when the next pulse arrives
    The row ``reflection_recovery`` puts a third node at the far end, beside the transmitter, and
-   sends edges 25 and 50 ns apart. Three attempts were made to bring the output low before the
-   next real pulse at tt and ss_cold; all three are recorded with their figures.
-
-   1. Differential clamp and compensated shifter (with the first Schmitt trigger): released at
-      22.8 ns at tt, but three pulses lost at ss_cold (release 31 ns). ``reflection``,
-      schematic.
-   2. Feedback resistor split into rhigh and rppd halves, to cut the temperature and process
-      spread of the high-pass corner: release 27.5 ns at tt and 32.5 ns at ss_cold, one and
-      three pulses lost. ``reflection``, schematic.
-   3. Upper and lower thresholds of the redesigned Schmitt trigger brought to a ratio of 0.9:
-      release 29.3 ns at tt and 33.6 ns at ss_cold, three pulses lost at each. ``reflection``,
-      schematic.
-
-   The best figure at the committed sizes is given in the README. The causes seen in the
-   waveforms are the high-pass tail after the bump (about 0.1 V on ``main - ref`` for 10 ns)
-   and the Schmitt trigger's slow release; a shorter high-pass time constant would cut the
-   first but costs the front-end gain and the droop margin at the slow corners.
+   sends edges 25 and 50 ns apart. On the circuit before the edge stage, three attempts were made
+   to bring the output low before the next real pulse at tt and ss_cold (``reflection``,
+   schematic): a differential clamp and compensated shifter (22.8 ns at tt, 3 pulses lost at
+   ss_cold), the feedback resistor split into rhigh and rppd halves (27.5 and 32.5 ns) and the
+   Schmitt trigger's thresholds brought to a ratio of 0.9 (29.3 and 33.6 ns). The edge stage
+   below replaced that circuit, and the row's attempts on it are listed there.
 
 Schmitt tail below saturation under the dips away from the source
-   ``make sections`` (extracted core, link with the receiving node at sections 2, 5 and 10)
-   read the Schmitt tail's copy 33 to 38 mV below saturation at ss_cold at all three sections,
-   under dips of 141 to 165 mV, and the extractor's tail 3 to 9 mV above it. The
-   near-end rows, with 40 to 44 mV pulses, keep 17 mV (``delay`` at ss_cold). Section 2 still
-   decodes every bit. The waveform of the tail was not examined, so the cause is not named
-   here; not mended.
+   ``make sections`` read the Schmitt tail's copy 33 to 38 mV below saturation at ss_cold under
+   dips of 141 to 165 mV. The waveform of a scratch copy of ``reflection.sp`` at ss_cold
+   (schematic core, node beside the far transmitter, 142 mV dip) shows the cause: the
+   diode-loaded pair outputs idle at 0.626 V and follow the supply down to 0.474 V during the
+   dip, which leaves the trigger's NMOS pair no room above its tail. Resistor loads to vdd keep
+   the trigger's inputs 0.15 V below vdd through a dip (124 mV of tail margin in ``link8`` at
+   ss_cold with the edge-stage circuit below), but that circuit was not adopted, so the
+   committed circuit keeps the fault and it is listed in ``signoff/pending``. Section 2 and the
+   source end still decode every bit.
+
+Edge stage
+----------
+
+Release computed before sizing
+   The shaping was chosen on recorded waveforms. A scratch copy of ``reflection.sp`` that also
+   wrote the far pin, ``main``, ``ref``, ``outp`` and ``outn`` of the node beside the far
+   transmitter ran at the four corners on the circuit before the edge stage (schematic core).
+   The dips were 167.7 mV (tt), 142.1 mV (ss_cold), 138.4 mV (ss_hot) and 194.6 mV (ff_hot). A
+   first-order high-pass was applied in Python to the recorded ``main - ref`` and, for
+   comparison, to ``outp - outn``, for each of the six pulses of the bench. A false pulse counts
+   from the first time the filtered signal passes 40% of the lone pulse's peak (0.3 V at most)
+   in the window 8 to 25 ns after a real pulse, to the last.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Tau
+        - Lone pulse
+        - Pulse 25 ns after another
+        - False pulse
+      * - tt
+        - 1.0 ns
+        - 262 mV
+        - 231 mV
+        - 14.4 to 16.9 ns
+      * - ss_cold
+        - 1.0 ns
+        - 193 mV
+        - 150 mV
+        - 15.5 to 19.4 ns
+      * - ss_hot
+        - 1.0 ns
+        - 169 mV
+        - 139 mV
+        - 15.1 to 18.9 ns
+      * - ff_hot
+        - 1.0 ns
+        - 260 mV
+        - 246 mV
+        - 13.8 to 15.8 ns
+      * - ss_cold
+        - 1.5 ns
+        - 230 mV
+        - 175 mV
+        - 15.7 to 21.0 ns
+      * - ss_cold
+        - 2.0 ns
+        - 256 mV
+        - 193 mV
+        - 15.9 to 21.6 ns
+
+   With a time constant near 1 ns every false pulse starts within 18 ns, the filtered signal is
+   low by 19.4 ns at every corner, and a pulse 25 ns after another keeps 78 to 95% of a lone
+   one. The same filter after the pair left a pulse 25 ns after another only 38 to 75 mV
+   against 105 to 122 mV for a lone one, because the tail of ``main - ref`` (+0.1 to +0.2 V
+   from 420 to 428 ns at ss_cold) holds the pair steered to one side. The edge stage therefore
+   sits between ``main`` and the pair, with its resistor returned to ``ref``. The calculation
+   takes the front end as recorded, so it could not show what the filtered front end then
+   does, which the attempts below met.
+
+High-pass after the diode-loaded pair
+   A first cut put the high-pass between the old pair and the Schmitt trigger (scratch copy,
+   ``reflection`` at tt, schematic). The trigger's input reached only 60 to 130 mV through the
+   high-pass and the real pulse at 400 ns gave no output at all.
+
+Diode loads that turn off
+   With the edge stage before the pair but the old loads (a diode beside a current source), the
+   false pulse at tt lasted from 416.5 to 427 ns (scratch copy, ``reflection``, schematic): the
+   source's current exceeds the side's, the diode turns off and its node creeps back. Plain
+   resistor loads cut it to 422.3 ns and lost no pulse at any corner (7.3 kohm loads, tau near
+   0.75 ns), but the pin-referred threshold rose to 29.3 mV at tt (``thresholds``, schematic),
+   because the chain gain fell from about 5.5 to 1.5.
+
+Gain lost in the edge stage
+   For a 40 mV pulse at tt, ``main - ref`` peaks at 136 mV but ``ga - ref`` only at 34 to 50 mV
+   (scratch copy of ``frontend.sp`` that also saved ``ga``, tau 0.9 to 1.3 ns). ``main`` ramps
+   over the whole pulse, because the inverter is slow at its self-biased current, so the
+   high-pass passes the ramp's slope times tau. Sources beside the load resistors (three 4/2 um
+   units per side) added only 10%, because they sit in triode at 0.15 V, and an 80 uA tail took
+   the extractor's tail 9.7 mV out of saturation at ss_cold (``delay``, schematic). A flat
+   resistor-loaded stage after the pair restores the gain: chain gain 4.1 to 7.6 against 1.5 to
+   2.3 (``thresholds`` at ss_hot and ss_cold, schematic).
+
+Release against threshold at the slow corners
+   With the flat stage, every change that shortens the false pulse at ss_cold and ss_hot also
+   lowers the gain for the near-end pulse by about as much (scratch copies, ``reflection`` and
+   ``thresholds`` at both corners, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Threshold at ss_hot
+        - Pulses lost at ss_cold, ss_hot
+      * - tau 1.3 ns
+        - 18.1 mV
+        - 3, 3
+      * - tau 1.0 ns
+        - 22.4 mV
+        - 3, 3
+      * - tau 0.75 ns
+        - 28.0 mV
+        - 2, 0
+      * - tau 1.0 ns, balanced trigger output stage
+        - 28.9 mV
+        - 0, 0
+      * - both stages at twice the current, half the load
+        - 22.3 mV
+        - 0, 0
+      * - 100 fF feedback capacitor beside rhigh
+        - 40.0 mV
+        - 0, 0
+      * - 13 kohm from ``main`` to ``ref``
+        - 38.4 mV
+        - 0, 0
+      * - flat stage degenerated by 3.9 kohm
+        - 39.8 mV
+        - 0, 0
+
+   The waveform of the balanced-output copy at ss_cold shows why: after the bump ``main`` climbs
+   from -0.42 V at 414 ns back through zero at 419 ns at about 0.08 V/ns, and the edge stage
+   passes that slope as a level that holds both stages saturated until 424 ns. The trigger then
+   lets go within about 1 ns. The slope belongs to the inverter's own slow recovery at its
+   self-biased current, so neither the edge stage nor the trigger can separate it from a pulse.
+
+Edge-stage circuit on the extracted core
+   The edge stage (8 um cmim, 0.5/17 um rppd to ``ref``), the resistor-loaded pair and the
+   flat stage were drawn into ``soplar_core`` (DRC and LVS clean) and simulated from its
+   extraction with ``signoff sim`` at the four corners. These are the three recorded attempts
+   on that circuit for ``reflection_recovery`` and ``link_section8``:
+
+   1. Tau 1.3 ns, trigger offset resistor 3.1 um (``reflection``, ``link8``, ``thresholds``):
+      section 8 decodes and no reflected pulse is lost at tt and ff_hot, where the landed
+      circuit loses 28 bits and 3 pulses at tt. At ss_cold and ss_hot 28 bits and 3 pulses are
+      still lost (release 31.1 and 31.7 ns), and the pin-referred threshold reaches 29.2 mV at
+      ss_hot and 28.1 mV at ff_hot, because the chain gain spreads from 2.9 (ff_hot) to 6.3
+      (ss_cold) and the extraction raises the threshold of a narrow pulse.
+   2. The same with a 2.3 um offset resistor (``thresholds``, ``ripple``, ``droop``): 13.8 to
+      23.9 mV, but the 50 MHz ripple gives 4 edges at ss_cold and ss_hot. The edge stage passes
+      50 MHz about as well as it passes the pulse, so it does not lower the threshold's floor.
+   3. Both stages at twice the current and half the load (schematic only, ``reflection`` and
+      ``thresholds`` at ss_cold and ss_hot): no pulse lost and 22.3 mV at ss_hot, less than the
+      20% that the extraction took from the first attempt's gain. It was not drawn, and its
+      current (about 80 uA more) and its other rows were not run.
+
+   No size met the threshold row, the ripple row and the reflection rows together on the
+   extracted core, so the edge-stage circuit was not adopted and the landed circuit stays. The
+   next step is a front end whose recovery after a large dip is fast at its own bias, with more
+   current in the inverter, before any edge stage.
 
 Benches
 -------
@@ -310,6 +459,26 @@ CI over its 30 minutes with the model and the decoder
    bench shares its calibration between its runs, and the link30 search steers its first burst
    with a run through the preamble, whose overlapping pulses made the first bursts 0.8 to
    0.9 mV deeper than their 30 mV target.
+
+Drawn core
+----------
+
+vdd shorted to the Schmitt trigger's tail
+   LVS of the assembled core reported vdd joined to an rhigh end and two NMOS terminals. The
+   core's vdd join on Metal4 (y 9.75 to 10.05 um) overlapped the Schmitt trigger's tail link
+   (y 9.90 to 10.20 um), because the assembly kept a list of taken Metal4 rows for the
+   extractor only. No check saw it while the two blocks were signed off as separate cells. The
+   assembly now tests each join against the Metal4 of both cells, and ``soplar_core`` is the
+   one drawn cell in ``signoff/core.toml`` and ``signoff/soplar.toml``, so DRC, LVS and
+   extraction cover the wires between the blocks (LVS match of ``soplar_core``,
+   ``signoff run signoff/core.toml``).
+
+Inner names of the assembled extraction
+   The extraction of the whole core names the blocks' inner nets by path with an underscore
+   (``xext_main``, ``xext_tail``, ``xst_tail``), where the schematic core gives
+   ``xext.main``. The decks use the extracted names, and the thresholds search takes the
+   trigger's static thresholds from its schematic, since the trigger alone is no longer an
+   extracted cell.
 
 Decoder and co-simulation
 -------------------------

@@ -266,3 +266,150 @@ model were not checked.
      - low
      - Comments corrected.
      - Read.
+
+Review of the whole circuit
+---------------------------
+
+The whole circuit, with its drawn core extracted, was read as netlists, layout and waveforms,
+its benches were run one at a time outside CI, and the decoder ran against frames written apart
+from its bench. The findings below are those that bear on the receiver, the drawn core and the
+project's own targets; the decoder's framing findings are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A node beside the far transmitter sees a 151 mV dip, the source end's reflection as a
+       +114 mV bump 10 ns later and the line's next round trip (-9 to -13 mV). The inverter
+       runs open loop above its 30 MHz corner, with a gain of 20 to 25 for slow signals, so
+       ``main - ref`` stays at +43 to +56 mV (tt) and +107 to +183 mV (ss_cold) for about
+       10 ns, one diode load turns off, and the trigger lets go 30.9 to 36.3 ns after the real
+       pulse, over the next one.
+     - high
+     - Not mended. An edge stage, resistor-loaded pair and flat stage were designed, drawn and
+       run extracted; they decode section 8 at tt and ff_hot but not at ss_cold and ss_hot,
+       and no size also kept the threshold and ripple rows (design notes, Edge stage).
+     - Rows ``reflection_recovery`` and ``link_section8``, listed in ``signoff/pending``;
+       ``make sections``.
+   * - D2
+     - LVS of the assembled core: its vdd Metal4 join crossed the Schmitt trigger's tail link,
+       because the assembly avoided only the extractor's Metal4 rows. The core was signed off
+       as two cells, so no check saw the short.
+     - high
+     - ``soplar_core`` is the one drawn cell in both configurations, its blocks unlisted, and
+       the assembly tests every join against the Metal4 of both blocks.
+     - ``signoff/core.toml`` (DRC and LVS of ``soplar_core``) and the layout key of
+       ``signoff/soplar.toml``.
+   * - D3
+     - The extractor's pair and loads have no dummies (drain areas 10.88 against 6.68 um2),
+       and a vdd strap runs 0.3 um beside ``main`` and ``ref``, so the received pulse couples
+       unequally into the compared nodes.
+     - medium
+     - Drawn, with shared-diffusion dummies and the vdd strap outermost, for the edge-stage
+       extractor only, which was not adopted. The committed extractor keeps the fault.
+     - Listed in ``signoff/pending``; the extracted capacitances are in the datasheet.
+   * - D10
+     - ``make typical`` stopped before printing the decoded frame, because ``signoff sim``
+       judged ``pulse_most`` at tt although the row's only corner is ss_hot.
+     - high
+     - ``make typical`` prints the frame and its error count whatever the sim's exit status,
+       and says why. The tool's behaviour is a pending row starting with ``tool:``.
+     - ``make typical`` in a clean clone with an empty HOME.
+   * - D11
+     - Pending reasons cited attempts made on an earlier circuit, and the README named another
+       commit than the tree it described.
+     - low
+     - Every pending reason names the circuit that its attempts were made on, and every figure
+       names its run.
+     - Read.
+   * - E1
+     - A gain set by a capacitor ratio needs a ratio of 11 to 21, so the loop gain is 1 to 2
+       and closing the loop halves the pin gain.
+     - high
+     - Confirmed: a 100 fF feedback capacitor halved the chain gain for half the tail. The
+       edge-stage circuit took its gain from a flat resistor-loaded stage instead.
+     - Design notes, Edge stage.
+   * - E2
+     - Even an ideal flat front end with one 30 MHz pole leaves the input above the lower
+       threshold until 25 to 26 ns, so a level detector cannot let go in time.
+     - high
+     - The edge stage answered the pulse's edge, and its release was computed on recorded
+       waveforms before sizing, but the inverter's own slow recovery after the bump passes it
+       as a slope (design notes). Not mended in the committed circuit.
+     - Rows ``reflection_recovery`` and ``link_section8``, listed.
+   * - E4
+     - A flat extraction has no inner subcircuit at which the loop bench can break the loop.
+     - medium
+     - ``loop`` gives the phase margin from the closed-loop response of the extracted receiver
+       from the pin to ``main - ref``, and prints the schematic loop gain's margin beside it.
+     - Row ``loop_stability``.
+
+Review of the edge stage
+------------------------
+
+Before it was drawn, the edge-stage plan was read by one reviewer who had no part in it and got
+only the specification and the plan, and who worked the cases by arithmetic and ideal filters.
+Each finding was then checked on the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The 4/2 um load sources beside 14.6 kohm resistors see only 0.15 V and sit in triode, so
+       the load is still about 7.3 kohm.
+     - high
+     - Confirmed: the chain gain rose only 10%. The sources were dropped for a flat stage.
+     - ``thresholds``, schematic (design notes).
+   * - G2
+     - The pair's offset reaches the trigger at the pair's gain while its pin referral goes
+       through the edge stage's small gain, so the pin-referred sigma exceeds 1.33 mV.
+     - high
+     - Confirmed in the model's mismatch samples: 3.7 mV of offset sigma with a chain gain of
+       1.4 to 2; most of it is the trigger's own threshold spread.
+     - ``model``, schematic and extracted scratch runs (design notes).
+   * - G3
+     - After the bump, ``main`` recovers at tens of mV/ns and the edge stage passes the slope,
+       so the trigger lets go at 24 to 33 ns.
+     - high
+     - Confirmed at ss_cold and ss_hot on the extracted core (31.1 and 31.7 ns). No fix found
+       inside the threshold and ripple rows.
+     - ``reflection_recovery``, listed.
+   * - G4
+     - 50 MHz ripple passes the edge stage about as well as the pulse, so the floor is not
+       lowered.
+     - medium
+     - Confirmed: 4 edges at ss_cold and ss_hot with the trigger's offset resistor at 2.3 um.
+     - ``ripple`` on the extracted edge-stage core (design notes).
+   * - G5
+     - The edge stage passes 0.38 of a 1 ns edge at most, and less of a ramp.
+     - medium
+     - Confirmed: 34 to 50 mV at ``ga`` for 136 mV of ``main - ref``.
+     - Scratch copy of ``frontend.sp`` (design notes).
+   * - G6
+     - The chain gain at ss_hot was not budgeted.
+     - medium
+     - Measured at every corner in each attempt.
+     - ``thresholds`` (design notes).
+   * - G7
+     - ``ref`` is not stiff, so the edge resistor's current moves it.
+     - medium
+     - A split bypass capacitor on ``ref`` raised ``ga - ref`` by 3%, so it was not kept.
+     - Scratch copy of ``frontend.sp``, schematic.
+   * - G8
+     - At a common mode of vdd - 0.15 V the trigger's input devices may leave saturation at
+       their drains.
+     - low
+     - Not examined, since the circuit was not adopted.
+     - None.

@@ -546,20 +546,29 @@ def core(layout, parts, leaves):
         for net, port in zip(nodes, parts[model]["ports"]):
             ends.setdefault(net, []).append((leaves[model], port))
 
-    # metal4 over the extractor, clear of its passives' links
-    taken = [y for drops in extractor.drops.values() for y, metal in drops if metal == "m4"]
-    y = schmitt.straps["inp"][1] + 1.0
+    # metal4 joins
+    # Each row is checked against the metal4 of both cells, because a row free over the
+    # extractor can still cross a link inside the Schmitt trigger.
+    dbu = layout.dbu
+    taken = pya.Region()
+    for part, offset in ((extractor, pya.DVector()), (schmitt, shift)):
+        taken += pya.Region(part.cell.begin_shapes_rec(layout.layer(*LAYERS["m4"]))).moved(offset.to_itype(dbu))
     for net, pair in ends.items():
         if len(pair) < 2:
             continue
-        while any(abs(y - other) < 1.2 for other in taken):
-            y += PITCH
         (_, ours), (_, theirs) = sorted(pair, key=lambda end: end[0] is schmitt)
-        start, stop = extractor.straps[ours][0], schmitt.straps[theirs][0] + shift.x
+        (start, low, high), (stop, *span) = extractor.straps[ours], schmitt.straps[theirs]
+        stop, low, high = stop + shift.x, max(low, span[0]), min(high, span[1])
+        for y in (low + n * PITCH for n in range(int((high - low) / PITCH) + 1)):
+            room = pya.DBox(start - PITCH, y - WIRE / 2 - PITCH, stop + PITCH, y + WIRE / 2 + PITCH)
+            if (taken & pya.Region(room.to_itype(dbu))).is_empty():
+                break
+        else:
+            raise ValueError(f"soplar_core: no free metal4 row for {net}")
         sheet.via(start, y, "m3", "m4")
         sheet.via(stop, y, "m3", "m4")
         sheet.wire("m4", start, y, stop, y)
-        taken.append(y)
+        taken.insert(pya.DBox(start - 0.2, y - WIRE / 2, stop + 0.2, y + WIRE / 2).to_itype(dbu))
 
     # ports on the cells' own labels
     for net in parts["soplar_core"]["ports"]:

@@ -17,7 +17,7 @@ WIDENINGS = 4
 
 
 def deck(env, ratt, decode, stop_s, data_name):
-    includes = ["cells/soplar_core.spice", "cells/soplar_rx.spice", "benches/ladder.spice",
+    includes = ["cells/soplar_rx.spice", "benches/ladder.spice",
                 "benches/burst.spice", "build/stim/link20.spice"]
     lines = preamble(env, f"amplitude run, ratt {ratt:.3f} ohm", includes)
     lines += [f".param ratt={ratt:.4f}",
@@ -27,7 +27,7 @@ def deck(env, ratt, decode, stop_s, data_name):
                   f'.model dec d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/soplar_dec.vvp"}"] delay=1e-12',
                   "xdec rx_buf data valid locked miss soplar_bench_dec"]
     if decode:
-        saved = "v(pin) v(data) v(valid) v(miss) v(locked)"
+        saved = "v(pin) v(data) v(valid) v(miss) v(locked) v(rx_near)"
     elif data_name:
         saved = "v(pin) v(xrx.xcore.outp) v(xrx.xcore.outn) v(rx_near)"
     else:
@@ -42,7 +42,7 @@ def deck(env, ratt, decode, stop_s, data_name):
     if decode:
         lines += ["set wr_singlescale", "set wr_vecnames",
                   "let data = v(data)", "let valid = v(valid)", "let miss = v(miss)", "let locked = v(locked)",
-                  f"wrdata {data_name} data valid miss locked"]
+                  "let rx_out = v(rx_near)", f"wrdata {data_name} data valid miss locked rx_out"]
     elif data_name:
         # the pin, the Schmitt trigger's input and the receiver output, without the decoder
         lines += ["set wr_singlescale", "set wr_vecnames",

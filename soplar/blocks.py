@@ -27,7 +27,7 @@ SAMPLE_TRIANGLE_S = (0.25e-6, 0.75e-6, 1.25e-6)
 IDLE_FROM_S, IDLE_TO_S = 60e-9, 120e-9
 
 RESISTOR_MODELS = ("rhigh", "rppd")
-SUBCIRCUIT_PATH = {"soplar_ext": "xrx.xcore.xext", "soplar_st": "xrx.xcore.xst",
+SUBCIRCUIT_PATH = {"soplar_core": "xrx.xcore", "soplar_ext": "xrx.xcore.xext", "soplar_st": "xrx.xcore.xst",
                    "soplar_ls": "xrx.xls", "soplar_bias": "xrx.xbias"}
 
 
@@ -67,7 +67,7 @@ def frame_retention(wave, chain_gain, threshold):
 
 
 def noise_deck(env):
-    lines = preamble(env, "receiver noise at idle", ["cells/soplar_core.spice", "cells/soplar_rx.spice"])
+    lines = preamble(env, "receiver noise at idle", ["cells/soplar_rx.spice"])
     low, high = NOISE_BAND_HZ
     # ngspice's default solver, named so that no start-up file can swap in KLU, which breaks .noise
     lines += [".options sparse",
@@ -139,7 +139,7 @@ def mismatch_header(header, seed):
 
 
 def idle_deck(env):
-    lines = preamble(env, "receiver idle level", ["cells/soplar_core.spice", "cells/soplar_rx.spice"])
+    lines = preamble(env, "receiver idle level", ["cells/soplar_rx.spice"])
     lines += ["vsrc src 0 dc {vdd}",
               *thresholds.RECEIVER,
               ".control",

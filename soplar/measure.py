@@ -168,16 +168,47 @@ def run_folder():
     return Path(value)
 
 
+LINK_COLUMNS = ["data", "valid", "miss", "locked", "rx_out"]
+
+
+def longest_pulse(time, output, threshold, start, end):
+    """Longest time the output stays high within the window, counting a pulse cut by either
+    end of the window up to that end."""
+    if time[0] > start or time[-1] < end:
+        raise WaveformError("the waveform does not cover the window")
+    edges = [(when, +1) for when in crossings(time, output, threshold, +1)]
+    edges += [(when, -1) for when in crossings(time, output, threshold, -1)]
+    high_since = start if value_at(time, output, start) > threshold else None
+    longest = 0.0
+    for when, sense in sorted(edge for edge in edges if start < edge[0] < end):
+        if sense > 0:
+            high_since = when
+        elif high_since is not None:
+            longest = max(longest, when - high_since)
+            high_since = None
+    if high_since is not None:
+        longest = max(longest, end - high_since)
+    return longest
+
+
+def frame_window(rate):
+    frame = stimulus.frame_bits()
+    return stimulus.FRAME_START_S, stimulus.frame_end(frame, stimulus.bit_period(rate)) + stimulus.FRAME_TAIL_S
+
+
 def frame_errors(path, rate, threshold):
     """Errors of the bench frame decoded in a link run's waveform file."""
-    wave = read_waveform(path, ["data", "valid", "miss", "locked"])
-    frame = stimulus.frame_bits()
-    end = stimulus.frame_end(frame, stimulus.bit_period(rate)) + stimulus.FRAME_TAIL_S
-    return count_errors(wave, frame[len(stimulus.PREAMBLE):], stimulus.FRAME_START_S, end, threshold)
+    wave = read_waveform(path, LINK_COLUMNS)
+    start, end = frame_window(rate)
+    return count_errors(wave, stimulus.frame_bits()[len(stimulus.PREAMBLE):], start, end, threshold)
 
 
 def link_figures(rate):
-    return frame_errors(run_folder() / f"link{rate}.dat", rate, vdd_level() / 2)
+    path, threshold = run_folder() / f"link{rate}.dat", vdd_level() / 2
+    figures = frame_errors(path, rate, threshold)
+    wave = read_waveform(path, LINK_COLUMNS)
+    figures["longest_pulse_ns"] = longest_pulse(wave["time"], wave["rx_out"], threshold, *frame_window(rate)) * 1e9
+    return figures
 
 
 def disturbance_figures(name):
@@ -223,18 +254,20 @@ def reflection_figures():
 
 
 def delay_figures():
-    wave = read_waveform(run_folder() / "delay.dat", ["pin", "rx_out"])
+    wave = read_waveform(run_folder() / "delay.dat", ["pin", "diff", "rx_out"])
     delays = pulse_delays(wave["time"], wave["pin"], wave["rx_out"], stimulus.DELAY_PULSES,
                           stimulus.MARKER_SPAN_S, vdd_level() / 2)
     return {"delay_ns": worst(delays) * 1e9, "delay_best_ns": min(delays) * 1e9}
 
 
 def show_frame(path, vdd):
-    wave = read_waveform(path, ["data", "valid", "miss", "locked"])
+    wave = read_waveform(path, LINK_COLUMNS)
     sent = stimulus.frame_bits()[len(stimulus.PREAMBLE):]
     got = decoded_bits(wave["time"], wave["data"], wave["valid"], vdd / 2)
+    errors = frame_errors(path, 20, vdd / 2)
     print("sent    " + "".join(map(str, sent)))
     print("decoded " + "".join(map(str, got)))
+    print(f"errors  {errors['errors']}")
 
 
 def main(argv=None):

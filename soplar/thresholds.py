@@ -34,7 +34,7 @@ def deck(env, dip, name):
     flat = FLAT_S * 1e9
     stop = (PULSE_AT_S + LISTEN_S) * 1e9
     lines = preamble(env, f"single pin pulse of {dip * 1e3:.3f} mV",
-                     ["cells/soplar_core.spice", "cells/soplar_rx.spice"])
+                     ["cells/soplar_rx.spice"])
     # the bisection steps by 0.25 mV, so this deck keeps a tighter tolerance than the others
     lines += [".options reltol=1e-4",
               f".param dip={dip:.6f}",
@@ -129,7 +129,8 @@ def schmitt_deck(env, common, triangle=TRIANGLE_S):
     start, peak, end = (time * 1e9 for time in triangle)
     half = TRIANGLE_V / 2
     half_vdd = float(env["SIGNOFF_VDD"]) / 2
-    lines = preamble(env, "static thresholds of the schmitt trigger", [])
+    # the drawn core is one extracted cell, so the trigger alone is its schematic
+    lines = preamble(env, "static thresholds of the schmitt trigger", ["cells/soplar_st.spice"])
     lines += ["vsup vdd 0 dc {vdd}",
               "ibn vdd ib dc 10u",
               "xbias ib nb_ext nb_st pb_ext vdd 0 soplar_bias",

@@ -1,6 +1,6 @@
 import pytest
 
-from soplar import area, plots
+from soplar import area, measure, plots
 
 
 def test_values_by_row_and_corner(tmp_path):
@@ -24,6 +24,23 @@ def test_bad_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.read_values(tmp_path / "values.csv")
+
+
+def test_pulse_waves_need_every_corner(tmp_path):
+    folder = tmp_path / "delay" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "delay.dat").write_text("time pin diff rx_out\n3.0e-7 1.2 0.0 0.0\n3.1e-7 1.16 0.1 1.2\n")
+    with pytest.raises(measure.WaveformError, match="no such waveform file"):
+        plots.pulse_waves(tmp_path, tmp_path / "pulse.png")
+
+
+def test_pulse_waves_outside_the_view_fail(tmp_path):
+    for corner in plots.CORNERS:
+        folder = tmp_path / "delay" / corner
+        folder.mkdir(parents=True)
+        (folder / "delay.dat").write_text("time pin diff rx_out\n1.0e-7 1.2 0.0 0.0\n2.0e-7 1.2 0.0 0.0\n")
+    with pytest.raises(plots.PlotError, match="holds nothing"):
+        plots.pulse_waves(tmp_path, tmp_path / "pulse.png")
 
 
 def test_device_areas():

@@ -24,7 +24,7 @@ def ramp_trace(events, stop, low=0.0, high=VDD, edge=100e-12):
     return times, values
 
 
-def decoder_wave(bits, flips=(), misses=(), skip=()):
+def decoder_wave(bits, flips=(), misses=(), skip=(), stop=None):
     period = 50e-9
     start = 300e-9
     data_events, valid_events, miss_events = [], [], []
@@ -37,11 +37,12 @@ def decoder_wave(bits, flips=(), misses=(), skip=()):
         valid_events += [(at, VDD), (at + 6.25e-9, 0.0)]
     for at in misses:
         miss_events += [(at, VDD), (at + 6.25e-9, 0.0)]
-    stop = start + len(bits) * period + 100e-9
+    stop = stop or start + len(bits) * period + 100e-9
     time, data = ramp_trace(data_events, stop)
     _, valid = ramp_trace(valid_events, stop)
     _, miss = ramp_trace(miss_events, stop)
-    return {"time": time, "data": data, "valid": valid, "miss": miss, "locked": [0.0] * len(time)}
+    return {"time": time, "data": data, "valid": valid, "miss": miss, "locked": [0.0] * len(time),
+            "rx_out": [0.0] * len(time)}
 
 
 BITS = stimulus.prbs7(32)
@@ -69,6 +70,48 @@ def test_missing_bits_and_miss_flags_are_counted():
 def test_frame_cut_short_fails():
     with pytest.raises(measure.WaveformError):
         measure.count_errors(decoder_wave(BITS[:20]), BITS, 0, 2.0e-6, VDD / 2)
+
+
+def write_wave(path, wave, names):
+    rows = zip(*(wave[name] for name in ["time", *names]))
+    path.write_text(" ".join(["time", *names]) + "\n" + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+
+
+def test_frame_printout_gives_bits_and_errors(tmp_path, capsys):
+    path = tmp_path / "link20.dat"
+    write_wave(path, decoder_wave(BITS, flips=(5,), stop=2.4e-6), measure.LINK_COLUMNS)
+    measure.show_frame(path, VDD)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "sent    " + "".join(map(str, BITS))
+    assert lines[1] == "decoded " + "".join(str(bit ^ (index == 5)) for index, bit in enumerate(BITS))
+    assert lines[2] == "errors  1"
+
+
+def test_frame_printout_of_a_cut_file_fails(tmp_path):
+    path = tmp_path / "link20.dat"
+    write_wave(path, decoder_wave(BITS, stop=2.4e-6), measure.LINK_COLUMNS)
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:20000]))
+    with pytest.raises(measure.WaveformError):
+        measure.show_frame(path, VDD)
+
+
+def test_longest_pulse_in_either_order():
+    time, output = ramp_trace([(100e-9, VDD), (103e-9, 0.0), (130e-9, VDD), (150e-9, 0.0)], 300e-9)
+    assert measure.longest_pulse(time, output, VDD / 2, 50e-9, 250e-9) == pytest.approx(20e-9, abs=1e-12)
+    time, output = ramp_trace([(100e-9, VDD), (125e-9, 0.0), (130e-9, VDD), (134e-9, 0.0)], 300e-9)
+    assert measure.longest_pulse(time, output, VDD / 2, 50e-9, 250e-9) == pytest.approx(25e-9, abs=1e-12)
+
+
+def test_longest_pulse_cut_by_the_window_counts_to_its_end():
+    time, output = ramp_trace([(100e-9, VDD)], 300e-9)
+    assert measure.longest_pulse(time, output, VDD / 2, 50e-9, 250e-9) == pytest.approx(150e-9 - 50e-12, abs=1e-12)
+    assert measure.longest_pulse(time, output, VDD / 2, 150e-9, 250e-9) == pytest.approx(100e-9, abs=1e-12)
+
+
+def test_longest_pulse_of_a_short_waveform_fails():
+    time, output = ramp_trace([(100e-9, VDD)], 200e-9)
+    with pytest.raises(measure.WaveformError):
+        measure.longest_pulse(time, output, VDD / 2, 50e-9, 250e-9)
 
 
 def test_miss_flag_after_the_frame_is_not_counted():

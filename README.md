@@ -125,8 +125,10 @@ extracted core): no edge in any sample of either.
 
 ![drawn core](doc/layout.png)
 
-The extractor (left) and the Schmitt trigger (right), drawn by `layout/soplar_core.py` from the
-kit's PCells; `make png` renders the picture from `build/layout/soplar_core.gds`.
+The drawn core, `soplar_core`: the extractor (left) and the Schmitt trigger (right), drawn by
+`layout/soplar_core.py` from the kit's PCells and joined on Metal4 in the same cell, so DRC, LVS
+and extraction cover the wires between them. `make png` renders the picture from
+`build/layout/soplar_core.gds`.
 
 ## Setting up and running
 
@@ -139,11 +141,17 @@ failed is on the pending list.
     make typical    # builds the decoder and stimulus, runs the link at tt, prints the decoded frame
     make test       # builds, then runs the pytest tests in a local venv
 
+`make typical` prints the sent and decoded bits and the error count after the `signoff sim`
+run. `signoff sim` also judges rows outside their own corners (it judges `pulse_most`, an ss_hot
+row, at tt), so its exit status is not taken as the verdict there; `signoff run` judges each
+row at its own corners.
+
 `make corners` runs the corner benches at every corner, `make mismatch` the ripple and droop
 mismatch samples, `make crossings` each block's shortest bench at the crossings of
-`benches/crossings.toml`, and `make sections` the link at sections 2, 5 and 10. `make layout`
-draws the core into `build/layout/`, `make png` renders `doc/layout.png`, and `make drc`, `lvs`
-and `pex` run `signoff/core.toml`. `make model` runs the link model's bench at every corner,
+`benches/crossings.toml`, and `make sections` the link with the receiving node at the source end
+and at sections 2, 5, 8 and 10 at the four corners. `make layout` draws the core into
+`build/layout/`, `make png` renders `doc/layout.png`, and `make drc`, `lvs` and `pex` run
+`signoff/core.toml`. `make model` runs the link model's bench at every corner,
 prints its figures and draws its error rate curves into `build/model/`. `make rtl` runs the
 decoder's Icarus bench, its reset test and its flow. `make plots` draws the datasheet's curves
 into `doc/plots/` from the last whole `signoff run` of `signoff/soplar.toml`. `make ci` runs `.ci/run`, which builds from source, runs the tests,
@@ -152,11 +160,14 @@ runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 
 ## Sign-off
 
-`signoff/soplar.toml` (kind models) names the five leaf cells and the benches, includes the
-locked limits `signoff/soplar.limits.toml` unchanged, and gives the extractor and the Schmitt
-trigger their drawn layouts, so every bench simulates them as extracted. `signoff/core.toml`
-(kind analog) checks the drawn core alone: DRC, LVS, extraction and one bench. Only a run whose
-last line reads `SIGNOFF PASS` is signed off.
+`signoff` is the project's sign-off command; the project needs it and never re-implements its
+checks. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list. `signoff/soplar.toml` (kind models) names the
+leaf cells and the benches, includes the locked limits `signoff/soplar.limits.toml` unchanged,
+and gives the drawn core `soplar_core` its layout, so every bench simulates the extractor and
+the Schmitt trigger as one extracted cell, the wires between them included. `signoff/core.toml`
+(kind analog) checks the drawn core alone: DRC, LVS, extraction, one bench and the planted
+layout fault.
 
 ## Blocks
 
