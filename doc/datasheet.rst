@@ -13,14 +13,15 @@ inverter amplifier, and compares the amplifier's output with that of a quarter-s
 whose input is tied to its output. The replica tracks the inverter's trip point over supply,
 process and temperature, so the pulse is measured against a moving reference without a large
 RC filter on the supply. A differential Schmitt trigger with both thresholds above idle gives
-the logic pulse. The extractor and the Schmitt trigger form the drawn core.
+the logic pulse. The extractor and the Schmitt trigger form the drawn core, which is drawn,
+checked and extracted as one cell.
 
-Figures are marked by their source: *extracted* (transistors, with the drawn core as
+Figures are marked by their source: *extracted* (transistors, with the drawn core as one cell
 extracted from its layout and the other blocks as schematics), *model* (the link model with
 parameters from block runs at the same corner) or *flow* (the decoder through the OpenROAD
 flow). Unless another run is named, every figure comes from the whole
 ``signoff run signoff/soplar.toml`` that ``.ci/run`` made in a clean clone of commit
-b54c7af on 2026-12-24. The corners are:
+8e7e21c on 2026-12-25. The corners are:
 
 ======== ======= ========= =======
 corner   process supply    temp
@@ -111,27 +112,84 @@ bit errors, 40-bit frame       0       0       0       0            bits      ex
 bit errors, 30 mV pulses       0       0       0       stretch      bits      extracted
 bit errors, 40 Mb/s, tt                0               stretch      bits      extracted
 pulse at the near-end pin      42.1    52.3    58.6    40 least     mV        extracted
-receiver delay                 1.98    2.19    3.51    8 most       ns        extracted
+receiver delay                 2.00    2.21    3.53    8 most       ns        extracted
 pin-referred upper threshold   15.4    15.4    21.2    24 most own  mV        extracted
-threshold spread (20 samples)          1.47            1.33 own     mV        extracted
-front-end pulse gain           3.18    4.26    4.54    2.5 own      V/V       extracted
+threshold spread (20 samples)          1.14            1.33 own     mV        extracted
+front-end pulse gain           3.17    4.26    4.53    2.5 own      V/V       extracted
 receiver current at idle               267             400 most     uA        extracted
-loop phase margin              87.7    90.8    93.4    45 least     deg       extracted
+loop phase margin              70.0    75.0    75.7    45 least     deg       extracted
 start-up                       51      100     310     1000 most    ns        extracted
-log10 bit error rate, 40 mV    -113.9  -99.4   -79.6   -9 most      log10     model
+log10 bit error rate, 40 mV    -150.3  -127.2  -102.6  -9 most      log10     model
 least error-free amplitude             20.9                         mV        extracted
 model agreement, tt                    4.1             25 most      %         model
 ============================== ======= ======= ======= ============ ========= ==========
 
-The threshold spread is over 20 fixed-seed mismatch samples at tt and misses its limit (it is
-listed in ``signoff/pending``). At ss, 85 C and 1.08 V with best-case passives, a crossing
-outside CI (``make crossings``, extracted core, commit e7fa161), the upper threshold reaches
-24.6 mV against its 24 mV ceiling. The receiver shows no output edge under a 150 mV, 1 us
-droop or under 5 mV of 50 MHz ripple at any corner, nor under the ripple in any of 10
-mismatch samples at tt. A node away from the source end also sees the source's reflection of every
-dip. At the eighth ladder section the receiver's output is still high from the reflection when
-the next pulse arrives 25 ns later at tt, ss_cold and ss_hot, and the frame is lost
-(``link_section8``, pending). At ff_hot it decodes without error.
+The threshold spread is over 20 fixed-seed mismatch samples at tt. It meets its limit on the
+draw of the core extracted as one cell, but its own standard error is near 16%, and an earlier
+draw of the same sizes gave 1.47 mV. At ss, 85 C and 1.08 V with best-case passives, a crossing
+outside CI (``make crossings`` on commit 8e7e21c), the upper threshold reaches 24.8 mV against
+its 24 mV ceiling. The receiver shows no output edge under a
+150 mV, 1 us droop or under 5 mV of 50 MHz ripple at any corner, nor under the ripple in any of
+10 mismatch samples at tt. The loop phase margin is taken from the closed-loop response of the
+extracted receiver from the pin to the inverter's output against the replica: its -3 dB
+bandwidth around the peak gives the Q of a second-order band-pass, and the damping 1/(2Q) the
+margin. Two real poles give Q of 0.5 at most, so a well-damped loop reads near 76 degrees, a
+floor rather than its own margin. A node away from the source end sees the source's reflection
+of every dip, and the application note below gives what that does at each node position.
+
+Application note: node position
+-------------------------------
+
+Every node but the source end sees each dip twice: once directly and, d ns later at section d,
+as a positive bump about 0.7 of its height reflected from the 8.3 ohm source end. Away from the
+source end the dip is 138 to 216 mV. The table gives the link from the far-end transmitter
+with the receiving node at each position (``make sections`` on commit 8e7e21c, extracted core;
+the false pulse's start was computed afterwards from the same waveforms by the post script of
+the next commit): bit errors on the 40-bit frame, the deepest dip at the receiving pin,
+the latest start of a false pulse behind the real pulse before it, and the longest time that
+``rx_out`` stays high. The decoder ignores a pulse up to 18.75 ns behind an accepted one, so a
+false pulse that starts later is taken for a half bit, and a false pulse still high 25 ns after
+the real one hides the next real pulse. Either loses the frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Receiving node
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - source end
+     - 0, 52 mV, none, 4.7 ns
+     - 0, 44 mV, none, 6.7 ns
+     - 0, 42 mV, none, 6.6 ns
+     - 0, 59 mV, none, 3.8 ns
+   * - section 2
+     - 0, 183 mV, none, 4.0 ns
+     - 0, 151 mV, none, 5.6 ns
+     - 0, 143 mV, none, 5.5 ns
+     - 0, 205 mV, none, 3.7 ns
+   * - section 5
+     - 0, 189 mV, 14.6 ns, 12.4 ns
+     - 34, 165 mV, 19.2 ns, 11.9 ns
+     - 30, 153 mV, 19.1 ns, 12.0 ns
+     - 0, 216 mV, 16.3 ns, 9.1 ns
+   * - section 8
+     - 28, 194 mV, 12.8 ns, 16.9 ns
+     - 28, 161 mV, 16.8 ns, 14.8 ns
+     - 28, 151 mV, 16.2 ns, 15.2 ns
+     - 0, 215 mV, 13.6 ns, 11.5 ns
+   * - section 10, far end
+     - 28, 165 mV, 14.6 ns, 14.9 ns
+     - 28, 141 mV, 17.5 ns, 15.2 ns
+     - 28, 138 mV, 17.0 ns, 15.2 ns
+     - 0, 192 mV, 13.9 ns, 10.1 ns
+
+The source end and section 2 decode at every corner, and ff_hot decodes at every position.
+From section 5 on at ss_cold and ss_hot, and from section 8 on at tt, one of the two mechanisms
+loses the frame (rows ``link_section8`` and ``reflection_recovery``, listed in ``signoff/pending``).
+A product that must listen at every position needs the receiver that the design notes describe
+as the next step.
 
 Link model
 ----------
@@ -145,7 +203,8 @@ hold it above its lower threshold, or when noise at idle crosses the upper thres
 term is a Gaussian tail over the noise, and the rate is their sum. The ``model`` bench takes
 every parameter from block runs at the same corner: the thresholds and chain gain from the
 single-pulse bisection, the retention from the far transmitter's preamble through the ladder
-below threshold, the hysteresis from the Schmitt trigger alone, the offset from 16 fixed-seed
+below threshold, the hysteresis from the Schmitt trigger's schematic alone (the drawn core is
+one extracted cell), the offset from 16 fixed-seed
 mismatch samples of the idle level and the trigger's static threshold, and the noise from
 ``.noise`` at the idle point over 1 MHz to 1 GHz. The extractor and trigger are switched by
 the signal, so the noise is an estimate, and the rhigh and rppd resistors are checked to
@@ -156,16 +215,16 @@ Model figures by corner:
 =================================== ======= ======= ======= =======
 figure                              tt      ss_cold ss_hot  ff_hot
 =================================== ======= ======= ======= =======
-chain pulse gain (V/V)              7.47    8.05    5.53    4.99
-retention                           0.840   0.919   0.884   0.868
+chain pulse gain (V/V)              7.44    8.00    5.50    4.96
+retention                           0.838   0.921   0.885   0.866
 upper threshold at the pin (mV)     15.4    16.7    21.2    18.5
-lower threshold at the pin (mV)     9.2     9.8     10.9    11.3
-hysteresis at the pin (mV)          1.09    1.57    1.60    1.06
-offset sigma, 16 samples (mV)       0.94    1.05    1.11    1.23
+lower threshold at the pin (mV)     9.4     10.0    11.2    11.6
+hysteresis at the pin (mV)          0.82    1.30    1.13    0.70
+offset sigma, 16 samples (mV)       0.72    0.78    0.88    1.04
 noise at the pin, estimated (mV)    0.30    0.29    0.40    0.39
-eye margin at 40 mV (mV)            15.4    17.0    10.9    12.6
-log10 bit error rate at 40 mV       -99.4   -113.9  -79.6   -84.5
-least error-free amplitude (mV)     20      19      25.5    22.5
+eye margin at 40 mV (mV)            16.0    17.8    11.6    13.1
+log10 bit error rate at 40 mV       -127.2  -150.3  -102.6  -103.7
+least error-free amplitude (mV)     20      19      25      22.5
 =================================== ======= ======= ======= =======
 
 The least error-free amplitude is the model's answer to the transistors' 1 mV bisection on
@@ -174,29 +233,45 @@ with no random offset, as in the nominal circuit that the transistors simulate. 
 ``sensitivity`` bench found 20.9 mV on transistors (four bursts) against 20 mV from the model,
 an error of 4.1% (limit 25%).
 
-The offset sigma from these samples (0.94 mV at tt) is smaller than the spread of
-the full threshold search over its own 20 samples (1.47 mV), which also holds the mismatch of
-the chain's pulse gain. With 1.47 mV in its place the eye at 40 mV would still exceed 24 noise
+The offset sigma from these samples (0.72 mV at tt) is smaller than the spread of the full
+threshold search over its own 20 samples (1.14 mV), which also holds the mismatch of the
+chain's pulse gain. With 1.14 mV in its place the eye at 40 mV would still exceed 20 noise
 sigmas at every corner.
 
 Current and area
 ----------------
 
 Current is the ``blk_current`` bench at tt (``signoff sim signoff/soplar.toml blk_current --corner tt`` on commit 9ba0ec9), with each block of the receiver
-on its own ammeter; the sum equals the ``rx_current`` row. The drawn core's areas are its
-cells' boundaries. The schematic blocks' areas are estimates, twice the area of their devices
-with contacted diffusion (``python3 -m soplar.area``).
+on its own ammeter; the sum equals the ``rx_current`` row. The drawn core's area is its cell's
+boundary (``signoff run signoff/core.toml``, commit 8e7e21c). The schematic blocks' areas are
+estimates, twice the area of their devices with contacted diffusion (``python3 -m soplar.area``).
 
 ================ ============= ========= ===================
 block            current at tt area      area source
 ================ ============= ========= ===================
 soplar_ls        32.0 uA       2930 um2  estimate
 soplar_bias      24.7 uA       810 um2   estimate
-soplar_ext       159.4 uA      3809 um2  drawn
-soplar_st        51.1 uA       2380 um2  drawn
+soplar_core      210.5 uA      7295 um2  drawn, one cell
 soplar_tx        not measured  1120 um2  estimate
 soplar_dec       0.47 mW       7804 um2  flow, core area
 ================ ============= ========= ===================
+
+The compared nodes of the drawn core carry this wiring capacitance in its extraction
+(``signoff extract signoff/core.toml soplar_core``, capacitance only, summed per net; gate and
+junction capacitance excluded):
+
+============ ========= ============== ================================================
+node         total     to vdd         imbalance
+============ ========= ============== ================================================
+main         24.4 fF   8.6 fF         8.2 fF more than ref, 0.6 fF more to vdd
+ref          16.3 fF   8.0 fF
+outp         23.2 fF   3.5 fF         5.5 fF less than outn, 1.3 fF less to vdd
+outn         28.8 fF   4.9 fF
+============ ========= ============== ================================================
+
+The extractor's pair and loads have no dummies and a vdd strap runs beside ``main`` and
+``ref``, so part of the received pulse couples unequally into the compared nodes; this is
+listed in ``signoff/pending``.
 
 Decoder
 -------
@@ -250,14 +325,13 @@ receiving pin, or filtered, to below 5 mV there.
 Curves
 ------
 
-Generated by ``make plots`` (``soplar/plots.py``) from the run's ``spec/values.csv`` and the
-model bench's parameters.
+Generated by ``make plots`` (``soplar/plots.py``) from the run's ``spec/values.csv``, the
+delay bench's waveforms and the model bench's parameters.
 
 .. figure:: plots/pulse.png
 
-   The far transmitter's pulse at the near-end pin (link bench), at the inverter against the
-   replica (times the front-end gain) and at the Schmitt trigger's input (times the chain's
-   pulse gain).
+   The first pulse of the delay bench at every corner: the far transmitter's dip at the
+   near-end pin, the Schmitt trigger's differential input and ``rx_out``.
 
 .. figure:: plots/thresholds.png
 
@@ -270,4 +344,4 @@ model bench's parameters.
 
 .. figure:: layout.png
 
-   The drawn core: the extractor (left) and the Schmitt trigger (right).
+   The drawn core, one cell: the extractor (left) and the Schmitt trigger (right).

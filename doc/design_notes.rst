@@ -114,8 +114,8 @@ Threshold spread on a new mismatch draw
    pin-referred spread also slows the release after the reflection at ff_hot.
 
    With the core drawn and extracted as one cell, the extraction numbers the devices in
-   another order, and the same sizes give 1.14 mV over the 20 samples (``signoff run
-   signoff/soplar.toml`` of the working tree before the commit that drew the core as one cell).
+   another order, and the same sizes give 1.14 mV over the 20 samples (``.ci/run`` of commit
+   8e7e21c).
    The row is met on this draw, but with the sigma's own standard error near 16% a later draw
    can miss it again.
 
@@ -239,8 +239,9 @@ Receiver still high when the next pulse arrives
    below replaced that circuit, and the row's attempts on it are listed there.
 
 Schmitt tail below saturation under the dips away from the source
-   ``make sections`` read the Schmitt tail's copy 33 to 38 mV below saturation at ss_cold under
-   dips of 141 to 165 mV. The waveform of a scratch copy of ``reflection.sp`` at ss_cold
+   ``make sections`` read the Schmitt tail's copy 33.7 to 38.7 mV below saturation at ss_cold
+   under dips of 141 to 165 mV at sections 2 to 10 (commit 8e7e21c, core extracted as one
+   cell). The waveform of a scratch copy of ``reflection.sp`` at ss_cold
    (schematic core, node beside the far transmitter, 142 mV dip) shows the cause: the
    diode-loaded pair outputs idle at 0.626 V and follow the supply down to 0.474 V during the
    dip, which leaves the trigger's NMOS pair no room above its tail. Resistor loads to vdd keep
@@ -374,6 +375,17 @@ Release against threshold at the slow corners
    passes that slope as a level that holds both stages saturated until 424 ns. The trigger then
    lets go within about 1 ns. The slope belongs to the inverter's own slow recovery at its
    self-biased current, so neither the edge stage nor the trigger can separate it from a pulse.
+
+Faster trigger for the edge-stage circuit
+   A resized Schmitt trigger for the edge-stage circuit's input common mode (vdd - 0.15 V
+   through 7.3 kohm) was tried in a scratch copy: equal 12 um2 pairs, a bypassed rhigh offset,
+   a source-follower level shift and 4:5 cross mirrors. Its block bench let go 1.4 to 1.8 ns
+   after its input fell through the lower threshold, against the 1 ns aimed at, because the
+   latch node carries 40 to 55 fF at about 10 uA of overdrive current. With its output stage
+   skewed towards release, a 3 ns pulse needed 42.6 to 63.8 mV at the pin (``thresholds`` at
+   tt, ss_hot and ss_cold, schematic) and ``ripple`` at ss_cold missed both marker pulses. It
+   was not kept: the release in the reflection runs is held by the front end's recovery, not
+   by the trigger.
 
 Edge-stage circuit on the extracted core
    The edge stage (8 um cmim, 0.5/17 um rppd to ``ref``), the resistor-loaded pair and the

@@ -170,6 +170,10 @@ def run_folder():
 
 LINK_COLUMNS = ["data", "valid", "miss", "locked", "rx_out"]
 
+# a rise closer than this share of a half bit behind the one before is a false pulse, since real
+# pulses come a half bit apart at the closest, less the transmitter's clock error and jitter
+FALSE_PULSE_SHARE = 0.88
+
 
 def longest_pulse(time, output, threshold, start, end):
     """Longest time the output stays high within the window, counting a pulse cut by either
@@ -191,6 +195,16 @@ def longest_pulse(time, output, threshold, start, end):
     return longest
 
 
+def latest_false_pulse(time, output, threshold, start, end, spacing):
+    """Longest lag of an output rise behind the rise before it, over the rises that follow the
+    one before closer than the spacing (a false pulse after a real one); 0 when none does."""
+    if time[0] > start or time[-1] < end:
+        raise WaveformError("the waveform does not cover the window")
+    rises = [when for when in crossings(time, output, threshold, +1) if start <= when <= end]
+    lags = [later - earlier for earlier, later in zip(rises, rises[1:]) if later - earlier < spacing]
+    return max(lags, default=0.0)
+
+
 def frame_window(rate):
     frame = stimulus.frame_bits()
     return stimulus.FRAME_START_S, stimulus.frame_end(frame, stimulus.bit_period(rate)) + stimulus.FRAME_TAIL_S
@@ -207,7 +221,10 @@ def link_figures(rate):
     path, threshold = run_folder() / f"link{rate}.dat", vdd_level() / 2
     figures = frame_errors(path, rate, threshold)
     wave = read_waveform(path, LINK_COLUMNS)
-    figures["longest_pulse_ns"] = longest_pulse(wave["time"], wave["rx_out"], threshold, *frame_window(rate)) * 1e9
+    window = frame_window(rate)
+    figures["longest_pulse_ns"] = longest_pulse(wave["time"], wave["rx_out"], threshold, *window) * 1e9
+    spacing = FALSE_PULSE_SHARE * stimulus.bit_period(rate) / 2
+    figures["false_pulse_lag_ns"] = latest_false_pulse(wave["time"], wave["rx_out"], threshold, *window, spacing) * 1e9
     return figures
 
 

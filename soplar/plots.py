@@ -12,7 +12,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 GENERATOR = "soplar/plots.py"
 AMPLITUDES_MV = [20 + 0.25 * step for step in range(161)]
 LOWEST_LOG10 = -30
-PULSE_VIEW_S = (296e-9, 316e-9)
+PULSE_VIEW_S = (298e-9, 326e-9)
 
 
 class PlotError(Exception):
@@ -93,7 +93,7 @@ def pulse_waves(run, path):
     axes[2].set_ylabel("rx_out (V)")
     axes[2].set_xlabel("time (ns)")
     axes[0].set_title("Far transmitter's pulse at the near-end receiver (delay bench)", fontsize=9)
-    axes[0].legend(fontsize=8, ncol=4)
+    axes[0].legend(fontsize=8, ncol=4, loc="lower right")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -108,6 +108,28 @@ def test_longest_pulse_cut_by_the_window_counts_to_its_end():
     assert measure.longest_pulse(time, output, VDD / 2, 150e-9, 250e-9) == pytest.approx(100e-9, abs=1e-12)
 
 
+def test_false_pulse_lag_in_either_order():
+    events = [(100e-9, VDD), (103e-9, 0.0), (114e-9, VDD), (117e-9, 0.0), (125e-9, VDD), (128e-9, 0.0),
+              (144e-9, VDD), (147e-9, 0.0)]
+    time, output = ramp_trace(events, 300e-9)
+    assert measure.latest_false_pulse(time, output, VDD / 2, 50e-9, 250e-9, 22e-9) == pytest.approx(19e-9, abs=1e-12)
+    events = [(100e-9, VDD), (103e-9, 0.0), (119e-9, VDD), (122e-9, 0.0), (125e-9, VDD), (128e-9, 0.0),
+              (139e-9, VDD), (142e-9, 0.0)]
+    time, output = ramp_trace(events, 300e-9)
+    assert measure.latest_false_pulse(time, output, VDD / 2, 50e-9, 250e-9, 22e-9) == pytest.approx(19e-9, abs=1e-12)
+
+
+def test_no_false_pulse_gives_zero():
+    time, output = ramp_trace([(100e-9, VDD), (103e-9, 0.0), (125e-9, VDD), (128e-9, 0.0)], 300e-9)
+    assert measure.latest_false_pulse(time, output, VDD / 2, 50e-9, 250e-9, 22e-9) == 0.0
+
+
+def test_false_pulse_of_a_short_waveform_fails():
+    time, output = ramp_trace([(100e-9, VDD)], 200e-9)
+    with pytest.raises(measure.WaveformError):
+        measure.latest_false_pulse(time, output, VDD / 2, 50e-9, 250e-9, 22e-9)
+
+
 def test_longest_pulse_of_a_short_waveform_fails():
     time, output = ramp_trace([(100e-9, VDD)], 200e-9)
     with pytest.raises(measure.WaveformError):

@@ -31,34 +31,34 @@ and curves, is the [datasheet](doc/datasheet.rst). The project is under the Apac
 ## Results
 
 Every figure in the first table is from the whole `signoff run signoff/soplar.toml` that
-`.ci/run` made in a clean clone of commit b54c7af on 2026-12-24. The extractor and the Schmitt
-trigger are simulated as extracted from their drawn layout; the transmitter, level shifter and
-bias are schematics. The `ber` figures come from the link model, with parameters from block runs
-at the same corner. Limits are the specification's; rows marked "own" are the project's own.
-The run's last line was `SIGNOFF OPEN`, which is not a sign-off: everything that it left unmet
-is listed in `signoff/pending`.
+`.ci/run` made in a clean clone of commit 8e7e21c on 2026-12-25. The drawn core, the extractor
+and the Schmitt trigger in one cell, is simulated as extracted from its layout; the
+transmitter, level shifter and bias are schematics. The `ber` figures come from the link model,
+with parameters from block runs at the same corner. Limits are the specification's; rows marked
+"own" are the project's own. The run's last line was `SIGNOFF OPEN`, which is not a sign-off:
+everything that it left unmet is listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | link_typical, link | 0 bit errors | 0 | 0 | 0 | 0 |
-| delay | 8 ns at most | 2.19 ns | 2.93 ns | 3.51 ns | 1.98 ns |
+| delay | 8 ns at most | 2.21 ns | 2.95 ns | 3.53 ns | 2.00 ns |
 | droop | 0 edges | 0 | 0 | 0 | 0 |
 | ripple | 0 edges | 0 | 0 | 0 | 0 |
 | ripple_mismatch | 0 edges, 10 samples at tt | 0 in every sample | | | |
 | rx_current | 400 uA at most, tt | 267 uA |  |  |  |
-| loop_stability | 45 deg least | 91 deg | 93 deg | 89 deg | 88 deg |
+| loop_stability | 45 deg least | 75 deg | 73 deg | 70 deg | 76 deg |
 | startup | 1000 ns at most | 100 ns | 310 ns | 187 ns | 51 ns |
 | pulse_least, pulse_most (own) | 40 mV least, 44 mV most at ss_hot | 52.3 mV | 44.1 mV | 42.1 mV | 58.6 mV |
 | utp_pin (own) | 24 mV most | 15.4 mV | 16.7 mV | 21.2 mV | 18.5 mV |
-| utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 1.47 mV (open) | | | |
-| frontend_gain (own) | 2.5 least | 4.26 | 4.54 | 3.63 | 3.18 |
+| utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 1.14 mV | | | |
+| frontend_gain (own) | 2.5 least | 4.26 | 4.53 | 3.62 | 3.17 |
 | ext_tail_margin (own) | 0 V least | 125 mV | 11 mV | 44 mV | 263 mV |
 | st_tail_margin (own) | 0 V least | 227 mV | 17 mV | 106 mV | 457 mV |
 | link_section8 (own) | 0 bit errors | 28 (open) | 28 (open) | 28 (open) | 0 |
 | reflection_recovery (own) | 0 lost pulses | 3 (open) | 3 (open) | 3 (open) | 0 |
 | link_40m (stretch) | 0 bit errors, tt | 0 |  |  |  |
 | link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 0 |
-| ber (model) | log10 of -9 at most | -99.4 | -113.9 | -79.6 | -84.5 |
+| ber (model) | log10 of -9 at most | -127.2 | -150.3 | -102.6 | -103.7 |
 | model_agreement | 25% at most, tt | 4.1% | | | |
 | decoder_bench | 0 failures | 0, 73 listed misses | | | |
 | decoder_reset | 0 unknown outputs | 0 | | | |
@@ -74,52 +74,67 @@ library with default activity. The planted faults (a grounded extractor tail, a 
 level-shifter shunt capacitor aimed at `ber`, an off-by-one decoder window, and an open
 feedback capacitor in the core's layout) were each caught.
 
-In the `reflection` bench the output goes low 30.9 to 36.3 ns after the real pulse at tt,
-ss_cold and ss_hot, against 25 ns, and 26.6 ns at ff_hot, where no pulse is lost. The tail
-margins are read from copies of one tail unit held at the tail's own voltages
-(`benches/tails.spice`). `signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and
-its own bench) gave `SIGNOFF PASS` in the same run, with 3809 um2 for the extractor and
-2380 um2 for the Schmitt trigger. `.ci/run` took 20.6 minutes on 8 cores, 15.9 of them in the
-spec check and 3.3 in the faults.
+The loop phase margin is read from the closed-loop response of the extracted receiver from
+the pin to the inverter's output against the replica (the `loop` bench), since a flat
+extraction has no inner subcircuit at which the loop can be broken; a well-damped loop reads
+near 76 degrees there, a floor rather than its own margin. The threshold spread meets its row
+on this extraction's mismatch draw; an earlier draw of the same sizes gave 1.47 mV. In the
+`reflection` bench the output goes low 30.9 to 36.4 ns after the real pulse at tt, ss_cold and
+ss_hot, against 25 ns, and 26.7 ns at ff_hot, where no pulse is lost. The tail margins are read
+from copies of one tail unit held at the tail's own voltages (`benches/tails.spice`).
+`signoff/core.toml` (the drawn core as one cell: DRC, LVS, extraction, its own bench and the
+layout fault) gave `SIGNOFF PASS` in the same run, with 7295 um2 for the core. That `.ci/run`
+took 23.1 minutes on 8 cores, 19 of them in the spec check and 3 in the faults, while
+`make sections`, `make crossings` and other design runs shared the machine for part of it.
+
+An edge stage for the receiver, meant to let every node position decode, was designed, drawn
+and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
+slow corners, and no size also kept the threshold and ripple rows. The design notes record the
+calculation on recorded waveforms, the attempts and their figures.
 
 ### Runs outside CI
 
+`make sections` ran the link from the far-end transmitter with the receiving node at the
+source end and at sections 2, 5, 8 and 10 at the four corners (extracted core, commit 8e7e21c;
+the false pulse's start was computed afterwards from the same waveforms by the post script of
+the next commit). Each cell gives the bit errors, the deepest dip at the receiving pin, the
+latest start of a false pulse behind the real pulse before it, and the longest time that
+`rx_out` stays high:
+
+| receiving node | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| source end | 0, 52 mV, none, 4.7 ns | 0, 44 mV, none, 6.7 ns | 0, 42 mV, none, 6.6 ns | 0, 59 mV, none, 3.8 ns |
+| section 2 | 0, 183 mV, none, 4.0 ns | 0, 151 mV, none, 5.6 ns | 0, 143 mV, none, 5.5 ns | 0, 205 mV, none, 3.7 ns |
+| section 5 | 0, 189 mV, 14.6 ns, 12.4 ns | 34, 165 mV, 19.2 ns, 11.9 ns | 30, 153 mV, 19.1 ns, 12.0 ns | 0, 216 mV, 16.3 ns, 9.1 ns |
+| section 8 | 28, 194 mV, 12.8 ns, 16.9 ns | 28, 161 mV, 16.8 ns, 14.8 ns | 28, 151 mV, 16.2 ns, 15.2 ns | 0, 215 mV, 13.6 ns, 11.5 ns |
+| section 10, far end | 28, 165 mV, 14.6 ns, 14.9 ns | 28, 141 mV, 17.5 ns, 15.2 ns | 28, 138 mV, 17.0 ns, 15.2 ns | 0, 192 mV, 13.9 ns, 10.1 ns |
+
+A false pulse that starts more than 18.75 ns behind a real one is taken by the decoder for a
+half bit (section 5 at ss_cold and ss_hot), and one still high 25 ns after it hides the next
+pulse (sections 8 and 10). At ss_cold the Schmitt tail's copy reads 34 to 39 mV below
+saturation at sections 2 to 10 (listed in `signoff/pending`).
+
 `make crossings` ran each block's shortest bench once at the crossings of
-`benches/crossings.toml`, with the drawn core extracted. `thresholds`, `frontend`, `loop` and
-`blk_tx` ran on commit e7fa161, whose cells differ from the committed ones only by the bias
-block's monitor unit (one gate on the Schmitt trigger's tail line); `delay` and `blk_st` ran
-again on the committed benches and cells. ss_hot_bcs misses the `utp_pin` ceiling of 24 mV and
-is listed in `signoff/pending`.
+`benches/crossings.toml` on the cells of commit 8e7e21c, with the core extracted as one cell.
+The Schmitt trigger's block bench (`blk_st`) simulates its schematic, since the trigger alone is
+no longer an extracted cell. ss_hot_bcs misses the `utp_pin` ceiling of 24 mV and is listed in
+`signoff/pending`.
 
 | crossing | utp_pin | front-end gain | loop phase margin | delay | ext / st tail margin | Schmitt block upper threshold, delay | transmitter peak |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 16.7 mV | 4.54 | 93 deg | 2.95 ns | 12 / 17 mV | 84 mV, 3.66 ns | 5.23 mA |
-| ff_hot_low | 19.2 mV | 3.01 | 85 deg | 2.53 ns | 135 / 267 mV | 69 mV, 2.88 ns | 6.23 mA |
-| ff_cold_high | 13.1 mV | 4.32 | 92 deg | 1.50 ns | 222 / 370 mV | 69 mV, 2.81 ns | 8.05 mA |
-| ss_cold_bcs | 15.6 mV | 3.53 | 87 deg | 2.84 ns | 9 / 58 mV | 63 mV, 3.15 ns | 6.18 mA |
-| ss_hot_bcs | 24.6 mV (miss) | 2.74 | 82 deg | 3.57 ns | 42 / 132 mV | 66 mV, 3.25 ns | 6.01 mA |
-| ff_hot_wcs | 19.5 mV | 4.07 | 95 deg | 2.16 ns | 263 / 414 mV | 92 mV, 3.22 ns | 6.47 mA |
-| ff_cold_wcs | 18.1 mV | 5.33 | 99 deg | 2.03 ns | 220 / 303 mV | 94 mV, 3.30 ns | 6.64 mA |
-| tt_low | 16.1 mV | 4.03 | 91 deg | 2.59 ns | 67 / 137 mV | 77 mV, 3.29 ns | 5.68 mA |
-| tt_high | 15.2 mV | 4.39 | 92 deg | 1.95 ns | 188 / 317 mV | 79 mV, 3.19 ns | 7.15 mA |
+| ss_cold | 16.7 mV | 4.53 | 73 deg | 2.95 ns | 11 / 17 mV | 84 mV, 2.77 ns | 5.21 mA |
+| ff_hot_low | 19.4 mV | 3.01 | 72 deg | 2.55 ns | 135 / 267 mV | 69 mV, 2.20 ns | 6.18 mA |
+| ff_cold_high | 13.3 mV | 4.31 | 78 deg | 1.50 ns | 222 / 371 mV | 68 mV, 2.18 ns | 7.97 mA |
+| ss_cold_bcs | 15.6 mV | 3.52 | 68 deg | 2.84 ns | 9 / 58 mV | 62 mV, 2.41 ns | 6.18 mA |
+| ss_hot_bcs | 24.8 mV (miss) | 2.74 | 67 deg | 3.57 ns | 42 / 132 mV | 65 mV, 2.44 ns | 6.01 mA |
+| ff_hot_wcs | 19.5 mV | 4.09 | 79 deg | 2.17 ns | 263 / 413 mV | 92 mV, 2.45 ns | 6.47 mA |
+| ff_cold_wcs | 18.3 mV | 5.32 | 82 deg | 2.03 ns | 220 / 303 mV | 93 mV, 2.55 ns | 6.64 mA |
+| tt_low | 16.3 mV | 4.03 | 72 deg | 2.59 ns | 66 / 137 mV | 77 mV, 2.52 ns | 5.68 mA |
+| tt_high | 15.2 mV | 4.38 | 77 deg | 1.94 ns | 188 / 317 mV | 78 mV, 2.43 ns | 7.14 mA |
 
-`make sections` ran the link with the receiving node at ladder sections 2, 5 and 10 (the far
-end) at ss_cold and at tt with 1.08 V at the source (`tt_low`), extracted core, commit 877af15
-(section 5 at ss_cold ran again after the first run stopped at its 30 minute time-out on
-a loaded machine). Bit errors, with the deepest dip at the receiving pin:
-
-| section | ss_cold | tt_low |
-|---|---|---|
-| 2 | 0 (151 mV) | 0 (164 mV) |
-| 5 | 34 (165 mV) | 28 (165 mV) |
-| 10 | 28 (141 mV) | 28 (152 mV) |
-
-Sections 5 and 10 lose the frame as section 8 does (row `link_section8`, pending). At ss_cold
-the Schmitt tail's copy read 33 to 38 mV below saturation under these dips at all three
-sections (see the design notes).
-
-`make mismatch` ran `ripple` and `droop` over the 10 fixed-seed samples at tt (commit e7fa161,
-extracted core): no edge in any sample of either.
+`make mismatch` was not run again; it ran `ripple` and `droop` over the 10 fixed-seed samples
+at tt on commit e7fa161 with no edge in any sample, and the CI run above repeats the ripple
+samples.
 
 ### Layout
 
