@@ -86,6 +86,10 @@ from copies of one tail unit held at the tail's own voltages (`benches/tails.spi
 layout fault) gave `SIGNOFF PASS` in the same run, with 7295 um2 for the core. That `.ci/run`
 took 23.1 minutes on 8 cores, 19 of them in the spec check and 3 in the faults, while
 `make sections`, `make crossings` and other design runs shared the machine for part of it.
+`.ci/run` of commit 3a376cf, which adds only documents, plots, pending text and a post-script
+figure, then ran alone in 18.0 minutes (spec 14.7, faults 2.9) with every row figure equal to
+the 8e7e21c run's, and `make typical` in a fresh clone of 8e7e21c with an empty HOME printed the frame with
+0 errors in 4.4 minutes.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
