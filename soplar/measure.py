@@ -210,17 +210,19 @@ def frame_window(rate):
     return stimulus.FRAME_START_S, stimulus.frame_end(frame, stimulus.bit_period(rate)) + stimulus.FRAME_TAIL_S
 
 
-def frame_errors(path, rate, threshold):
-    """Errors of the bench frame decoded in a link run's waveform file."""
-    wave = read_waveform(path, LINK_COLUMNS)
+def frame_count(wave, rate, threshold):
     start, end = frame_window(rate)
     return count_errors(wave, stimulus.frame_bits()[len(stimulus.PREAMBLE):], start, end, threshold)
 
 
+def frame_errors(path, rate, threshold):
+    """Errors of the bench frame decoded in a link run's waveform file."""
+    return frame_count(read_waveform(path, LINK_COLUMNS), rate, threshold)
+
+
 def link_figures(rate):
-    path, threshold = run_folder() / f"link{rate}.dat", vdd_level() / 2
-    figures = frame_errors(path, rate, threshold)
-    wave = read_waveform(path, LINK_COLUMNS)
+    wave, threshold = read_waveform(run_folder() / f"link{rate}.dat", LINK_COLUMNS), vdd_level() / 2
+    figures = frame_count(wave, rate, threshold)
     window = frame_window(rate)
     figures["longest_pulse_ns"] = longest_pulse(wave["time"], wave["rx_out"], threshold, *window) * 1e9
     spacing = FALSE_PULSE_SHARE * stimulus.bit_period(rate) / 2
@@ -281,7 +283,7 @@ def show_frame(path, vdd):
     wave = read_waveform(path, LINK_COLUMNS)
     sent = stimulus.frame_bits()[len(stimulus.PREAMBLE):]
     got = decoded_bits(wave["time"], wave["data"], wave["valid"], vdd / 2)
-    errors = frame_errors(path, 20, vdd / 2)
+    errors = frame_count(wave, 20, vdd / 2)
     print("sent    " + "".join(map(str, sent)))
     print("decoded " + "".join(map(str, got)))
     print(f"errors  {errors['errors']}")
