@@ -26,8 +26,8 @@ cw out 0 5f
 
 .control
 * closed loop: a second-order band-pass from the pin to main has Q = f0 / (its -3 dB bandwidth),
-* and damping 1 / (2 Q) gives the phase margin of the loop that shapes it. Two real poles give
-* Q of 0.5 at most, so a well-damped loop reads 76 deg, a floor rather than its own margin.
+* and damping 1 / (2 Q) gives the phase margin of the loop that shapes it. Two equal real poles
+* give Q of 0.5 and read 76 deg; further apart they read more, and complex poles less.
 ac dec 40 100k 20g
 let closed = mag(v(xrx.xcore.xext_main) - v(xrx.xcore.xext_ref)) / mag(v(pin))
 meas ac closed_peak max closed

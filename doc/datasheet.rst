@@ -133,8 +133,9 @@ its 24 mV ceiling. The receiver shows no output edge under a
 10 mismatch samples at tt. The loop phase margin is taken from the closed-loop response of the
 extracted receiver from the pin to the inverter's output against the replica: its -3 dB
 bandwidth around the peak gives the Q of a second-order band-pass, and the damping 1/(2Q) the
-margin. Two real poles give Q of 0.5 at most, so a well-damped loop reads near 76 degrees, a
-floor rather than its own margin. A node away from the source end sees the source's reflection
+margin. Two equal real poles give Q of 0.5 and read 76 degrees, and wider-spaced ones read
+more, so the 70 to 76 degrees here mean slightly complex poles. The whole response, the level
+shifter's pole included, is taken as second order, so the figure is an estimate. A node away from the source end sees the source's reflection
 of every dip, and the application note below gives what that does at each node position.
 
 Application note: node position

@@ -76,8 +76,10 @@ feedback capacitor in the core's layout) were each caught.
 
 The loop phase margin is read from the closed-loop response of the extracted receiver from
 the pin to the inverter's output against the replica (the `loop` bench), since a flat
-extraction has no inner subcircuit at which the loop can be broken; a well-damped loop reads
-near 76 degrees there, a floor rather than its own margin. The threshold spread meets its row
+extraction has no inner subcircuit at which the loop can be broken. Two equal real poles read
+76 degrees there and wider-spaced ones more, so the 70 to 76 degrees read here mean slightly
+complex poles; the whole response, the level shifter's pole included, is taken as second order,
+so the figure is an estimate. The threshold spread meets its row
 on this extraction's mismatch draw; an earlier draw of the same sizes gave 1.47 mV. In the
 `reflection` bench the output goes low 30.9 to 36.4 ns after the real pulse at tt, ss_cold and
 ss_hot, against 25 ns, and 26.7 ns at ff_hot, where no pulse is lost. The tail margins are read
