@@ -36,6 +36,10 @@ xrep ref ref vdd vss soplar_ext_unit
 * pair in weak inversion: gm/id near 20 and 0.34 V of vgs at ss, -20 C
 xmpa outn main tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=1.6p ps=18.72u pd=9.6u
 xmpb outp ref tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=1.6p ps=18.72u pd=9.6u
+* off dummies that close the pair's diffusion, two on each side's drains, so that every input finger has a
+* gate beside it and each output the same junctions; their gates and far sides sit on vss, away from the signal
+xdpa outn vss vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=0 ps=18.72u pd=0
+xdpb outp vss vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=2.72p ad=0 ps=18.72u pd=0
 * tail, four bias units (40 uA)
 xmt1 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmt2 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -45,6 +49,9 @@ xmt4 tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u p
 * loads: a diode with half of the side's current, so the pair gain is near 2
 xmdn outn outn vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=1.2p ps=14.72u pd=7.2u
 xmdp outp outp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=1.2p ps=14.72u pd=7.2u
+* off dummies of the diodes, as for the pair, their gates and far sides on vdd
+xddn outn vdd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=0 ps=14.72u pd=0
+xddp outp vdd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=0 ps=14.72u pd=0
 * one bias unit beside each diode; long, so its mismatch reaches the input at a third of its sigma
 xmsn outn pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsp outp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

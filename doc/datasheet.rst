@@ -264,15 +264,15 @@ junction capacitance excluded):
 ============ ========= ============== ================================================
 node         total     to vdd         imbalance
 ============ ========= ============== ================================================
-main         24.4 fF   8.6 fF         8.2 fF more than ref, 0.6 fF more to vdd
-ref          16.3 fF   8.0 fF
-outp         23.2 fF   3.5 fF         5.5 fF less than outn, 1.3 fF less to vdd
-outn         28.8 fF   4.9 fF
+main         17.4 fF   3.7 fF         5.1 fF more than ref, 1.3 fF more to vdd
+ref          12.3 fF   2.4 fF
+outp         28.3 fF   5.5 fF         3.4 fF less than outn, 1.2 fF less to vdd
+outn         31.7 fF   6.7 fF
 ============ ========= ============== ================================================
 
-The extractor's pair and loads have no dummies and a vdd strap runs beside ``main`` and
-``ref``, so part of the received pulse couples unequally into the compared nodes; this is
-listed in ``signoff/pending``.
+The pair and the diode loads are closed by off dummies that share their outer drains, two on
+each output, and the vdd strap stands outermost, a spare pitch from the signal straps, because
+vdd carries the received pulse here.
 
 Decoder
 -------

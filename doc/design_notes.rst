@@ -485,6 +485,20 @@ vdd shorted to the Schmitt trigger's tail
    extraction cover the wires between the blocks (LVS match of ``soplar_core``,
    ``signoff run signoff/core.toml``).
 
+Dummies shorted to the pair outputs
+   The first dummies of the extractor's pair and diode loads shared their outer drains and had
+   gate, drain and source all on that drain, so each output carried two more diffusions and
+   gates. The chain gain fell from 7.44 to 7.06 at tt and from 5.50 to 5.24 at ss_hot, and the
+   pin-referred threshold rose from 15.4 to 16.3 mV (tt) and from 21.2 to 22.1 mV (ss_hot)
+   (``signoff sim signoff/soplar.toml thresholds``, extracted core, against the CI run of
+   8e7e21c). The dummies are now off devices listed in the schematic: each shares one drain of
+   its side and has its gate and far diffusion on the rail (vss for the pair, vdd for the
+   loads), two on each output, at the ends for one side and between the halves for the other.
+   The same bench then gives 15.4 mV at tt and 21.0 mV at ss_hot, with chain gains 7.43 and
+   5.58. Moving the vdd strap outermost, beyond a spare pitch, took ``main`` from 8.6 to 3.7 fF
+   and ``ref`` from 8.0 to 2.4 fF to vdd (``signoff extract signoff/core.toml soplar_core``,
+   wiring capacitance summed per net).
+
 Inner names of the assembled extraction
    The extraction of the whole core names the blocks' inner nets by path with an underscore
    (``xext_main``, ``xext_tail``, ``xst_tail``), where the schematic core gives

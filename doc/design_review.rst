@@ -311,9 +311,13 @@ project's own targets; the decoder's framing findings are later work.
        and a vdd strap runs 0.3 um beside ``main`` and ``ref``, so the received pulse couples
        unequally into the compared nodes.
      - medium
-     - Drawn, with shared-diffusion dummies and the vdd strap outermost, for the edge-stage
-       extractor only, which was not adopted. The committed extractor keeps the fault.
-     - Listed in ``signoff/pending``; the extracted capacitances are in the datasheet.
+     - The committed extractor's pair and diode loads are closed by off dummies that share
+       their outer drains (two per output, listed in the schematic), the bias units by dummies
+       on their rails, and the vdd strap stands outermost, a spare pitch from the signal
+       straps. ``main`` and ``ref`` now carry 3.7 and 2.4 fF to vdd, where they carried 8.6
+       and 8.0 fF.
+     - LVS of ``soplar_core`` (``signoff run signoff/core.toml``) and the extracted
+       capacitances in the datasheet; ``thresholds`` and every other row in the CI run.
    * - D10
      - ``make typical`` stopped before printing the decoded frame, because ``signoff sim``
        judged ``pulse_most`` at tt although the row's only corner is ss_hot.

@@ -16,6 +16,7 @@ LAYERS = {
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 LABEL = 25
+RAILS = ("vss", "vdd")
 
 WIRE = 0.3
 PITCH = 0.6
@@ -121,9 +122,11 @@ class Sheet:
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, pya.DVector(x, y))))
         return cell
 
-    def stub(self, net, x, y1, y2):
-        self.wire("m1", x, y1, x, y2, STUB)
-        self.stubs.append((net, pya.DBox(x - STUB / 2, min(y1, y2) - STUB / 2, x + STUB / 2, max(y1, y2) + STUB / 2)))
+    def stub(self, net, x, y1, y2, x2=None):
+        x2 = x if x2 is None else x2
+        self.wire("m1", x, y1, x2, y2, STUB)
+        half = STUB / 2
+        self.stubs.append((net, pya.DBox(min(x, x2) - half, min(y1, y2) - half, max(x, x2) + half, max(y1, y2) + half)))
 
     def drop(self, net, y, metal):
         self.drops.setdefault(net, []).append((y, metal))
@@ -147,9 +150,12 @@ def shapes(cell, layer, at):
 # transistor rows
 
 def fingers(devices, token, shares):
-    """The fingers of one plan token: '~name' is a dummy of its size, 'name-' starts with its drain on the left.
+    """The fingers of one plan token: '~name' is a dummy of its size on the rail, '~name:net' one shorted to net
+    with its gate tied beside it, 'name-' starts with its drain on the left. A device of the netlist that is off,
+    its gate on its own source rail, also has its gate tied to its source beside it.
 
     A device named in shares places of the plan gets ng / shares fingers here, turning at each finger."""
+    token, _, shorted = token.partition(":")
     name = token.strip("~-")
     device, places = devices[name], shares[name] or 1
     count = 1 if token.startswith("~") else device["ng"] // places
@@ -157,13 +163,14 @@ def fingers(devices, token, shares):
         raise ValueError(f"{name}: ng={device['ng']} does not split over its {places} places in the plan")
     drain, gate, source = device["nets"][:3]
     if token.startswith("~"):
-        drain = gate = source = "vss" if device["kind"] == "nmos" else "vdd"
+        drain = gate = source = shorted or ("vss" if device["kind"] == "nmos" else "vdd")
     width = device["w"] / device["ng"]
     params = {"w": size(width), "l": size(device["l"]), "ng": 1}
     found = []
     for n in range(count):
         left, right = (drain, source) if token.endswith("-") != bool(n % 2) else (source, drain)
-        found.append({"kind": device["kind"], "params": params, "left": left, "gate": gate, "right": right, "w": width})
+        found.append({"kind": device["kind"], "params": params, "left": left, "gate": gate, "right": right, "w": width,
+                      "tied": bool(shorted), "off": not token.startswith("~") and gate == source and source in RAILS})
     return found
 
 
@@ -198,13 +205,37 @@ def row(sheet, devices, groups, shares, edge, face, pitch=None):
             sheet.box("poly", centre - length / 2, at(0), centre + length / 2, at(-0.3))
             sheet.box("poly", centre - pad / 2, at(-0.22), centre + pad / 2, at(-0.52))
             sheet.box("cont", centre - 0.08, at(-0.29), centre + 0.08, at(-0.45))
-            terminals.append((one["gate"], centre, at(-0.37), face))
+            if one["tied"] or one["off"]:
+                # A shorted dummy takes its gate to the diffusion on the side away from the real fingers, and an
+                # off device to its source, so that the tie passes no other gate contact.
+                after = found[n + 1] if n + 1 < len(found) else None
+                side = x + width - 0.15 if after is None or after["tied"] else x + 0.15
+                if one["off"]:
+                    side = x + 0.15 if one["left"] == one["gate"] else x + width - 0.15
+                sheet.stub(one["gate"], centre, at(-0.37), at(-0.37), side)
+                sheet.stub(one["gate"], side, at(-0.37), at(0.3))
+            else:
+                terminals.append((one["gate"], centre, at(-0.37), face))
             terminals.append((one["left"], x + 0.15, at(w - 0.13), -face))
             terminals.append((one["right"], x + width - 0.15, at(w - 0.13), -face))
             actives.append((one["kind"], pya.DBox(x, min(at(0), at(w)), x + width, max(at(0), at(w)))))
             x += width
         x += GAP
     return terminals, actives
+
+
+def centroid(outer, inner, outer_dummy, inner_dummy):
+    """a b b a in one diffusion, closed by off dummies that share the outer device's drains at the ends and the
+    inner one's between the halves, so that each side has two drains beside a dummy and none on a free edge."""
+    return [outer_dummy, outer + "-", inner, inner_dummy + "-", inner_dummy, inner + "-", outer, outer_dummy + "-"]
+
+
+def bias_units(devices, drain):
+    """The nbias units on drain in one diffusion, turning at each unit, with a vss dummy at each end."""
+    names = sorted((name for name, device in devices.items() if device["nets"][:2] == [drain, "nbias"]),
+                   key=lambda name: int(re.sub(r"\D", "", name)))
+    dummy = f"~{names[0]}:vss"
+    return [dummy] + [name + "-" * (n % 2) for n, name in enumerate(names)] + [dummy]
 
 
 def channel(y, items, below, above):
@@ -367,31 +398,36 @@ def capacitor(sheet, device, x, y):
 def extractor(layout, parts):
     devices = flatten(parts, "soplar_ext")
     sheet = Sheet(layout, "soplar_ext")
-    units = [["~xamp/xu1/xmn"], ["xamp/xu1/xmn"], ["xamp/xu2/xmn"], ["xrep/xmn"],
-             ["xamp/xu3/xmn-"], ["xamp/xu4/xmn-"], ["~xamp/xu1/xmn"]]
-    loads = [[token.replace("xmn", "xmp") for token in group] for group in units]
+    units = [["~xamp/xu1/xmn:vss"], ["xamp/xu1/xmn"], ["xamp/xu2/xmn"], ["xrep/xmn"],
+             ["xamp/xu3/xmn-"], ["xamp/xu4/xmn-"], ["~xamp/xu1/xmn:vss"]]
+    loads = [[token.replace("xmn", "xmp").replace("vss", "vdd") for token in group] for group in units]
     widest = max(extent(pcell(layout, one["kind"], one["params"]), "activ").width()
                  for group in units + loads for token in group for one in fingers(devices, token, Counter()))
+    # pair and diode loads as a b b a closed by their off dummies, and the bias units of the tail and of the loads
+    # closed by dummies shorted to their rails
+    pair, diodes = centroid("xmpb", "xmpa", "xdpb", "xdpa"), centroid("xmdn", "xmdp", "xddn", "xddp")
     plan = [
         ("channel", ["=vss", "main", "", "ref"], "drain"),
         ("row", +1, units, widest + GAP),
-        ("channel", ["vss", "gate", "", "ref", "vdd"], "gate"),
+        ("channel", ["gate", "", "ref"], "gate"),
         ("row", -1, loads, widest + GAP),
-        ("channel", ["main", "", "ref", "=vdd", "outn", "", "outp"], "drain"),
-        ("row", +1, [["xmsn"], ["xmdn-", "xmdp", "xmdp-", "xmdn"], ["xmsp-"]], None),
+        ("channel", ["main", "", "ref", "=vdd", "", "outn", "", "outp"], "drain"),
+        ("row", +1, [["~xmsn:vdd", "xmsn"], diodes, ["xmsp-", "~xmsp:vdd"]], None),
         ("channel", ["pbias", "outn", "", "outp", "main", "", "ref", "nbias"], "gate"),
-        ("row", -1, [["xmpa-", "xmpb", "xmpb-", "xmpa"], ["xmt1", "xmt2-", "xmt3", "xmt4-"]], None),
+        ("row", -1, [pair, bias_units(devices, "tail")], None),
         ("channel", ["outn", "", "outp", "tail", "=vss"], "drain"),
     ]
-    straps = ["gate", "vss", "main", "vdd", "ref", "", "outn", "", "outp"]
+    # the vdd strap stands apart from the signal straps, because vdd carries the received pulse
+    straps = ["vdd", "", "vss", "", "gate", "", "main", "", "ref", "", "outn", "", "outp"]
     channels = stack(sheet, devices, plan, straps)
+    sheet.channels = channels
 
     # feedback resistor
     # Its gate end goes low, next to the gate track, so that the gate strap stays short and away from main.
     bottom, top = rail_y(channels, "vss"), rail_y(channels, "vss", last=True)
     low, high = bottom + RAIL / 2 + 1.6, top - RAIL / 2 - 1.6
     feedback = devices["xfb/xrf"]
-    (gate, main), dummies, x = resistor(sheet, feedback, sheet.strap_x["gate"] - 1.0, low, high - low, dummies=True)
+    (gate, main), dummies, x = resistor(sheet, feedback, min(sheet.strap_x.values()) - 1.0, low, high - low, dummies=True)
     for lower, upper in dummies:
         sheet.wire("m1", lower.center().x, lower.center().y, lower.center().x, bottom)
         sheet.wire("m1", upper.center().x, upper.center().y, upper.center().x, top)
@@ -546,7 +582,7 @@ def core(layout, parts, leaves):
         for net, port in zip(nodes, parts[model]["ports"]):
             ends.setdefault(net, []).append((leaves[model], port))
 
-    # metal4 joins
+    # metal4 joins, each over its own net's track or rail in the extractor where that row is free
     # Each row is checked against the metal4 of both cells, because a row free over the
     # extractor can still cross a link inside the Schmitt trigger.
     dbu = layout.dbu
@@ -559,9 +595,11 @@ def core(layout, parts, leaves):
         (_, ours), (_, theirs) = sorted(pair, key=lambda end: end[0] is schmitt)
         (start, low, high), (stop, *span) = extractor.straps[ours], schmitt.straps[theirs]
         stop, low, high = stop + shift.x, max(low, span[0]), min(high, span[1])
-        for y in (low + n * PITCH for n in range(int((high - low) / PITCH) + 1)):
+        rows = [track["y"] for tracks in extractor.channels for track in tracks if track["net"] == ours]
+        rows += [low + n * PITCH for n in range(int((high - low) / PITCH) + 1)]
+        for y in rows:
             room = pya.DBox(start - PITCH, y - WIRE / 2 - PITCH, stop + PITCH, y + WIRE / 2 + PITCH)
-            if (taken & pya.Region(room.to_itype(dbu))).is_empty():
+            if low <= y <= high and (taken & pya.Region(room.to_itype(dbu))).is_empty():
                 break
         else:
             raise ValueError(f"soplar_core: no free metal4 row for {net}")
