@@ -20,8 +20,8 @@ Figures are marked by their source: *extracted* (transistors, with the drawn cor
 extracted from its layout and the other blocks as schematics), *model* (the link model with
 parameters from block runs at the same corner) or *flow* (the decoder through the OpenROAD
 flow). Unless another run is named, every figure comes from the whole
-``signoff run signoff/soplar.toml`` that ``.ci/run`` made in a clean clone of commit
-8e7e21c on 2026-12-25. The corners are:
+``signoff run signoff/soplar.toml`` of commit 0d1763e on 2026-12-25, run in a work tree with
+no other change. The corners are:
 
 ======== ======= ========= =======
 corner   process supply    temp
@@ -111,15 +111,15 @@ characteristic                 min     typ     max     limit        unit      so
 bit errors, 40-bit frame       0       0       0       0            bits      extracted
 bit errors, 30 mV pulses       0       0       0       stretch      bits      extracted
 bit errors, 40 Mb/s, tt                0               stretch      bits      extracted
-pulse at the near-end pin      42.1    52.3    58.6    40 least     mV        extracted
-receiver delay                 2.00    2.21    3.53    8 most       ns        extracted
-pin-referred upper threshold   15.4    15.4    21.2    24 most own  mV        extracted
-threshold spread (20 samples)          1.14            1.33 own     mV        extracted
-front-end pulse gain           3.17    4.26    4.53    2.5 own      V/V       extracted
+pulse at the near-end pin      42.1    52.3    58.5    40 least     mV        extracted
+receiver delay                 2.02    2.23    3.54    8 most       ns        extracted
+pin-referred upper threshold   15.4    15.4    21.0    24 most own  mV        extracted
+threshold spread (20 samples)          0.88            1.33 own     mV        extracted
+front-end pulse gain           3.27    4.41    4.77    2.5 own      V/V       extracted
 receiver current at idle               267             400 most     uA        extracted
-loop phase margin              70.0    75.0    75.7    45 least     deg       extracted
-start-up                       51      100     310     1000 most    ns        extracted
-log10 bit error rate, 40 mV    -150.3  -127.2  -102.6  -9 most      log10     model
+loop phase margin              72.9    76.2    76.9    45 least     deg       extracted
+start-up                       51      100     309     1000 most    ns        extracted
+log10 bit error rate, 40 mV    -111.8  -102.2  -81.8   -9 most      log10     model
 least error-free amplitude             20.9                         mV        extracted
 model agreement, tt                    4.1             25 most      %         model
 ============================== ======= ======= ======= ============ ========= ==========
@@ -127,16 +127,17 @@ model agreement, tt                    4.1             25 most      %         mo
 The threshold spread is over 20 fixed-seed mismatch samples at tt. It meets its limit on the
 draw of the core extracted as one cell, but its own standard error is near 16%, and an earlier
 draw of the same sizes gave 1.47 mV. At ss, 85 C and 1.08 V with best-case passives, a crossing
-outside CI (``make crossings`` on commit 8e7e21c), the upper threshold reaches 24.8 mV against
+outside CI (``make crossings`` on commit 0d1763e), the upper threshold reaches 24.6 mV against
 its 24 mV ceiling. The receiver shows no output edge under a
 150 mV, 1 us droop or under 5 mV of 50 MHz ripple at any corner, nor under the ripple in any of
 10 mismatch samples at tt. The loop phase margin is taken from the closed-loop response of the
 extracted receiver from the pin to the inverter's output against the replica: its -3 dB
 bandwidth around the peak gives the Q of a second-order band-pass, and the damping 1/(2Q) the
 margin. Two equal real poles give Q of 0.5 and read 76 degrees, and wider-spaced ones read
-more, so the 70 to 76 degrees here mean slightly complex poles. The whole response, the level
-shifter's pole included, is taken as second order, so the figure is an estimate. A node away from the source end sees the source's reflection
-of every dip, and the application note below gives what that does at each node position.
+more, so the 73 to 77 degrees here mean poles close to equal, slightly complex at tt and the
+slow corners. The whole response, the level shifter's pole included, is taken as second order,
+so the figure is an estimate. A node away from the source end sees the source's reflection of
+every dip, and the application note below gives what that does at each node position.
 
 Application note: node position
 -------------------------------
@@ -144,10 +145,8 @@ Application note: node position
 Every node but the source end sees each dip twice: once directly and, d ns later at section d,
 as a positive bump about 0.7 of its height reflected from the 8.3 ohm source end. Away from the
 source end the dip is 138 to 216 mV. The table gives the link from the far-end transmitter
-with the receiving node at each position (``make sections`` on commit 8e7e21c, extracted core;
-the false pulse's start was computed afterwards from the same waveforms by the post script of
-the next commit): bit errors on the 40-bit frame, the deepest dip at the receiving pin,
-the latest start of a false pulse behind the real pulse before it, and the longest time that
+with the receiving node at each position (``make sections`` on commit 0d1763e, extracted
+core): bit errors on the 40-bit frame, the deepest dip at the receiving pin, the latest start of a false pulse behind the real pulse before it, and the longest time that
 ``rx_out`` stays high. The decoder ignores a pulse up to 18.75 ns behind an accepted one, so a
 false pulse that starts later is taken for a half bit, and a false pulse still high 25 ns after
 the real one hides the next real pulse. Either loses the frame.
@@ -161,30 +160,30 @@ the real one hides the next real pulse. Either loses the frame.
      - ss_hot
      - ff_hot
    * - source end
-     - 0, 52 mV, none, 4.7 ns
-     - 0, 44 mV, none, 6.7 ns
-     - 0, 42 mV, none, 6.6 ns
+     - 0, 52 mV, none, 4.6 ns
+     - 0, 44 mV, none, 6.5 ns
+     - 0, 42 mV, none, 6.4 ns
      - 0, 59 mV, none, 3.8 ns
    * - section 2
      - 0, 183 mV, none, 4.0 ns
-     - 0, 151 mV, none, 5.6 ns
+     - 0, 151 mV, none, 5.4 ns
      - 0, 143 mV, none, 5.5 ns
      - 0, 205 mV, none, 3.7 ns
    * - section 5
      - 0, 189 mV, 14.6 ns, 12.4 ns
-     - 34, 165 mV, 19.2 ns, 11.9 ns
-     - 30, 153 mV, 19.1 ns, 12.0 ns
-     - 0, 216 mV, 16.3 ns, 9.1 ns
+     - 34, 164 mV, 19.6 ns, 11.5 ns
+     - 33, 153 mV, 19.5 ns, 11.5 ns
+     - 0, 216 mV, 16.3 ns, 9.0 ns
    * - section 8
-     - 28, 194 mV, 12.8 ns, 16.9 ns
-     - 28, 161 mV, 16.8 ns, 14.8 ns
-     - 28, 151 mV, 16.2 ns, 15.2 ns
+     - 28, 194 mV, 12.8 ns, 17.0 ns
+     - 28, 161 mV, 16.5 ns, 15.0 ns
+     - 28, 151 mV, 15.9 ns, 15.4 ns
      - 0, 215 mV, 13.6 ns, 11.5 ns
    * - section 10, far end
      - 28, 165 mV, 14.6 ns, 14.9 ns
-     - 28, 141 mV, 17.5 ns, 15.2 ns
-     - 28, 138 mV, 17.0 ns, 15.2 ns
-     - 0, 192 mV, 13.9 ns, 10.1 ns
+     - 28, 141 mV, 17.3 ns, 15.2 ns
+     - 28, 138 mV, 16.8 ns, 15.2 ns
+     - 0, 192 mV, 14.0 ns, 10.2 ns
 
 The source end and section 2 decode at every corner, and ff_hot decodes at every position.
 From section 5 on at ss_cold and ss_hot, and from section 8 on at tt, one of the two mechanisms
@@ -216,16 +215,16 @@ Model figures by corner:
 =================================== ======= ======= ======= =======
 figure                              tt      ss_cold ss_hot  ff_hot
 =================================== ======= ======= ======= =======
-chain pulse gain (V/V)              7.44    8.00    5.50    4.96
-retention                           0.838   0.921   0.885   0.866
-upper threshold at the pin (mV)     15.4    16.7    21.2    18.5
-lower threshold at the pin (mV)     9.4     10.0    11.2    11.6
-hysteresis at the pin (mV)          0.82    1.30    1.13    0.70
-offset sigma, 16 samples (mV)       0.72    0.78    0.88    1.04
-noise at the pin, estimated (mV)    0.30    0.29    0.40    0.39
-eye margin at 40 mV (mV)            16.0    17.8    11.6    13.1
-log10 bit error rate at 40 mV       -127.2  -150.3  -102.6  -103.7
-least error-free amplitude (mV)     20      19      25      22.5
+chain pulse gain (V/V)              7.43    8.04    5.58    4.89
+retention                           0.842   0.929   0.889   0.869
+upper threshold at the pin (mV)     15.4    16.7    21.0    18.8
+lower threshold at the pin (mV)     9.4     10.0    11.1    11.7
+hysteresis at the pin (mV)          0.82    1.29    1.11    0.71
+offset sigma, 16 samples (mV)       0.99    1.12    1.17    1.25
+noise at the pin, estimated (mV)    0.30    0.29    0.39    0.39
+eye margin at 40 mV (mV)            15.3    17.1    11.0    12.2
+log10 bit error rate at 40 mV       -102.2  -111.8  -81.8   -94.0
+least error-free amplitude (mV)     20      19      25      23
 =================================== ======= ======= ======= =======
 
 The least error-free amplitude is the model's answer to the transistors' 1 mV bisection on
@@ -234,17 +233,20 @@ with no random offset, as in the nominal circuit that the transistors simulate. 
 ``sensitivity`` bench found 20.9 mV on transistors (four bursts) against 20 mV from the model,
 an error of 4.1% (limit 25%).
 
-The offset sigma from these samples (0.72 mV at tt) is smaller than the spread of the full
-threshold search over its own 20 samples (1.14 mV), which also holds the mismatch of the
-chain's pulse gain. With 1.14 mV in its place the eye at 40 mV would still exceed 20 noise
-sigmas at every corner.
+The offset sigma from these samples (0.99 mV at tt) is larger than the spread of the full
+threshold search over its own 20 samples (0.88 mV), which also holds the mismatch of the
+chain's pulse gain; the two are separate draws of 16 and 20 samples, each with a standard error
+near 16 to 18%. The extractor's dummies are devices of the netlist, so the draw changed with
+them: the same sizes gave 0.72 and 1.14 mV before. With 1.33 mV, the threshold spread's
+ceiling, in its place the eye at 40 mV would still exceed 25 noise sigmas at every
+corner.
 
 Current and area
 ----------------
 
 Current is the ``blk_current`` bench at tt (``signoff sim signoff/soplar.toml blk_current --corner tt`` on commit 9ba0ec9), with each block of the receiver
 on its own ammeter; the sum equals the ``rx_current`` row. The drawn core's area is its cell's
-boundary (``signoff run signoff/core.toml``, commit 8e7e21c). The schematic blocks' areas are
+boundary (``signoff run signoff/core.toml``, commit 0d1763e). The schematic blocks' areas are
 estimates, twice the area of their devices with contacted diffusion (``python3 -m soplar.area``).
 
 ================ ============= ========= ===================
@@ -252,14 +254,14 @@ block            current at tt area      area source
 ================ ============= ========= ===================
 soplar_ls        32.0 uA       2930 um2  estimate
 soplar_bias      24.7 uA       810 um2   estimate
-soplar_core      210.5 uA      7295 um2  drawn, one cell
+soplar_core      210.5 uA      7620 um2  drawn, one cell
 soplar_tx        not measured  1120 um2  estimate
 soplar_dec       0.47 mW       7804 um2  flow, core area
 ================ ============= ========= ===================
 
 The compared nodes of the drawn core carry this wiring capacitance in its extraction
-(``signoff extract signoff/core.toml soplar_core``, capacitance only, summed per net; gate and
-junction capacitance excluded):
+(``signoff extract signoff/core.toml soplar_core`` on commit 0d1763e, capacitance only, summed
+per net; gate and junction capacitance excluded):
 
 ============ ========= ============== ================================================
 node         total     to vdd         imbalance

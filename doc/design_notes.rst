@@ -241,7 +241,8 @@ Receiver still high when the next pulse arrives
 Schmitt tail below saturation under the dips away from the source
    ``make sections`` read the Schmitt tail's copy 33.7 to 38.7 mV below saturation at ss_cold
    under dips of 141 to 165 mV at sections 2 to 10 (commit 8e7e21c, core extracted as one
-   cell). The waveform of a scratch copy of ``reflection.sp`` at ss_cold
+   cell), and 34.9 to 39.6 mV after the extractor's dummies (commit 0d1763e). The waveform of a
+   scratch copy of ``reflection.sp`` at ss_cold
    (schematic core, node beside the far transmitter, 142 mV dip) shows the cause: the
    diode-loaded pair outputs idle at 0.626 V and follow the supply down to 0.474 V during the
    dip, which leaves the trigger's NMOS pair no room above its tail. Resistor loads to vdd keep

@@ -30,8 +30,8 @@ and curves, is the [datasheet](doc/datasheet.rst). The project is under the Apac
 
 ## Results
 
-Every figure in the first table is from the whole `signoff run signoff/soplar.toml` that
-`.ci/run` made in a clean clone of commit 8e7e21c on 2026-12-25. The drawn core, the extractor
+Every figure in the first table is from the whole `signoff run signoff/soplar.toml` of commit
+0d1763e on 2026-12-25, run in a work tree with no other change. The drawn core, the extractor
 and the Schmitt trigger in one cell, is simulated as extracted from its layout; the
 transmitter, level shifter and bias are schematics. The `ber` figures come from the link model,
 with parameters from block runs at the same corner. Limits are the specification's; rows marked
@@ -41,24 +41,24 @@ everything that it left unmet is listed in `signoff/pending`.
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | link_typical, link | 0 bit errors | 0 | 0 | 0 | 0 |
-| delay | 8 ns at most | 2.21 ns | 2.95 ns | 3.53 ns | 2.00 ns |
+| delay | 8 ns at most | 2.23 ns | 2.99 ns | 3.54 ns | 2.02 ns |
 | droop | 0 edges | 0 | 0 | 0 | 0 |
 | ripple | 0 edges | 0 | 0 | 0 | 0 |
 | ripple_mismatch | 0 edges, 10 samples at tt | 0 in every sample | | | |
 | rx_current | 400 uA at most, tt | 267 uA |  |  |  |
-| loop_stability | 45 deg least | 75 deg | 73 deg | 70 deg | 76 deg |
-| startup | 1000 ns at most | 100 ns | 310 ns | 187 ns | 51 ns |
-| pulse_least, pulse_most (own) | 40 mV least, 44 mV most at ss_hot | 52.3 mV | 44.1 mV | 42.1 mV | 58.6 mV |
-| utp_pin (own) | 24 mV most | 15.4 mV | 16.7 mV | 21.2 mV | 18.5 mV |
-| utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 1.14 mV | | | |
-| frontend_gain (own) | 2.5 least | 4.26 | 4.53 | 3.62 | 3.17 |
-| ext_tail_margin (own) | 0 V least | 125 mV | 11 mV | 44 mV | 263 mV |
-| st_tail_margin (own) | 0 V least | 227 mV | 17 mV | 106 mV | 457 mV |
+| loop_stability | 45 deg least | 76 deg | 74 deg | 73 deg | 77 deg |
+| startup | 1000 ns at most | 100 ns | 309 ns | 187 ns | 51 ns |
+| pulse_least, pulse_most (own) | 40 mV least, 44 mV most at ss_hot | 52.3 mV | 44.1 mV | 42.1 mV | 58.5 mV |
+| utp_pin (own) | 24 mV most | 15.4 mV | 16.7 mV | 21.0 mV | 18.8 mV |
+| utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 0.88 mV | | | |
+| frontend_gain (own) | 2.5 least | 4.41 | 4.77 | 3.80 | 3.27 |
+| ext_tail_margin (own) | 0 V least | 125 mV | 11 mV | 43 mV | 262 mV |
+| st_tail_margin (own) | 0 V least | 225 mV | 15 mV | 105 mV | 454 mV |
 | link_section8 (own) | 0 bit errors | 28 (open) | 28 (open) | 28 (open) | 0 |
 | reflection_recovery (own) | 0 lost pulses | 3 (open) | 3 (open) | 3 (open) | 0 |
 | link_40m (stretch) | 0 bit errors, tt | 0 |  |  |  |
 | link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 0 |
-| ber (model) | log10 of -9 at most | -127.2 | -150.3 | -102.6 | -103.7 |
+| ber (model) | log10 of -9 at most | -102.2 | -111.8 | -81.8 | -94.0 |
 | model_agreement | 25% at most, tt | 4.1% | | | |
 | decoder_bench | 0 failures | 0, 73 listed misses | | | |
 | decoder_reset | 0 unknown outputs | 0 | | | |
@@ -77,21 +77,17 @@ feedback capacitor in the core's layout) were each caught.
 The loop phase margin is read from the closed-loop response of the extracted receiver from
 the pin to the inverter's output against the replica (the `loop` bench), since a flat
 extraction has no inner subcircuit at which the loop can be broken. Two equal real poles read
-76 degrees there and wider-spaced ones more, so the 70 to 76 degrees read here mean slightly
-complex poles; the whole response, the level shifter's pole included, is taken as second order,
+76 degrees there and wider-spaced ones more, so the 73 to 77 degrees read here mean poles close
+to equal, slightly complex at tt and the slow corners; the whole response, the level shifter's pole included, is taken as second order,
 so the figure is an estimate. The threshold spread meets its row
 on this extraction's mismatch draw; an earlier draw of the same sizes gave 1.47 mV. In the
-`reflection` bench the output goes low 30.9 to 36.4 ns after the real pulse at tt, ss_cold and
-ss_hot, against 25 ns, and 26.7 ns at ff_hot, where no pulse is lost. The tail margins are read
+`reflection` bench the output goes low 31.0 to 36.3 ns after the real pulse at tt, ss_cold and
+ss_hot, against 25 ns, and 26.9 ns at ff_hot, where no pulse is lost. The tail margins are read
 from copies of one tail unit held at the tail's own voltages (`benches/tails.spice`).
-`signoff/core.toml` (the drawn core as one cell: DRC, LVS, extraction, its own bench and the
-layout fault) gave `SIGNOFF PASS` in the same run, with 7295 um2 for the core. That `.ci/run`
-took 23.1 minutes on 8 cores, 19 of them in the spec check and 3 in the faults, while
-`make sections`, `make crossings` and other design runs shared the machine for part of it.
-`.ci/run` of commit 3a376cf, which adds only documents, plots, pending text and a post-script
-figure, then ran alone in 18.0 minutes (spec 14.7, faults 2.9) with every row figure equal to
-the 8e7e21c run's, and `make typical` in a fresh clone of 8e7e21c with an empty HOME printed the frame with
-0 errors in 4.4 minutes.
+`signoff run signoff/core.toml` (the drawn core as one cell: DRC, LVS, extraction, its own
+bench and the layout fault) gave `SIGNOFF PASS` on the same commit, with 7620 um2 for the core.
+The whole `signoff run signoff/soplar.toml` took 17.4 minutes on 8 cores (spec 14.6, faults
+2.8) with nothing else running.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
@@ -101,42 +97,42 @@ calculation on recorded waveforms, the attempts and their figures.
 ### Runs outside CI
 
 `make sections` ran the link from the far-end transmitter with the receiving node at the
-source end and at sections 2, 5, 8 and 10 at the four corners (extracted core, commit 8e7e21c;
-the false pulse's start was computed afterwards from the same waveforms by the post script of
-the next commit). Each cell gives the bit errors, the deepest dip at the receiving pin, the
+source end and at sections 2, 5, 8 and 10 at the four corners (extracted core, commit 0d1763e,
+26 minutes on 8 cores). Each cell gives the bit errors, the deepest dip at the receiving pin, the
 latest start of a false pulse behind the real pulse before it, and the longest time that
 `rx_out` stays high:
 
 | receiving node | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| source end | 0, 52 mV, none, 4.7 ns | 0, 44 mV, none, 6.7 ns | 0, 42 mV, none, 6.6 ns | 0, 59 mV, none, 3.8 ns |
-| section 2 | 0, 183 mV, none, 4.0 ns | 0, 151 mV, none, 5.6 ns | 0, 143 mV, none, 5.5 ns | 0, 205 mV, none, 3.7 ns |
-| section 5 | 0, 189 mV, 14.6 ns, 12.4 ns | 34, 165 mV, 19.2 ns, 11.9 ns | 30, 153 mV, 19.1 ns, 12.0 ns | 0, 216 mV, 16.3 ns, 9.1 ns |
-| section 8 | 28, 194 mV, 12.8 ns, 16.9 ns | 28, 161 mV, 16.8 ns, 14.8 ns | 28, 151 mV, 16.2 ns, 15.2 ns | 0, 215 mV, 13.6 ns, 11.5 ns |
-| section 10, far end | 28, 165 mV, 14.6 ns, 14.9 ns | 28, 141 mV, 17.5 ns, 15.2 ns | 28, 138 mV, 17.0 ns, 15.2 ns | 0, 192 mV, 13.9 ns, 10.1 ns |
+| source end | 0, 52 mV, none, 4.6 ns | 0, 44 mV, none, 6.5 ns | 0, 42 mV, none, 6.4 ns | 0, 59 mV, none, 3.8 ns |
+| section 2 | 0, 183 mV, none, 4.0 ns | 0, 151 mV, none, 5.4 ns | 0, 143 mV, none, 5.5 ns | 0, 205 mV, none, 3.7 ns |
+| section 5 | 0, 189 mV, 14.6 ns, 12.4 ns | 34, 164 mV, 19.6 ns, 11.5 ns | 33, 153 mV, 19.5 ns, 11.5 ns | 0, 216 mV, 16.3 ns, 9.0 ns |
+| section 8 | 28, 194 mV, 12.8 ns, 17.0 ns | 28, 161 mV, 16.5 ns, 15.0 ns | 28, 151 mV, 15.9 ns, 15.4 ns | 0, 215 mV, 13.6 ns, 11.5 ns |
+| section 10, far end | 28, 165 mV, 14.6 ns, 14.9 ns | 28, 141 mV, 17.3 ns, 15.2 ns | 28, 138 mV, 16.8 ns, 15.2 ns | 0, 192 mV, 14.0 ns, 10.2 ns |
 
 A false pulse that starts more than 18.75 ns behind a real one is taken by the decoder for a
 half bit (section 5 at ss_cold and ss_hot), and one still high 25 ns after it hides the next
-pulse (sections 8 and 10). At ss_cold the Schmitt tail's copy reads 34 to 39 mV below
+pulse (sections 8 and 10). At ss_cold the Schmitt tail's copy reads 35 to 40 mV below
 saturation at sections 2 to 10 (listed in `signoff/pending`).
 
 `make crossings` ran each block's shortest bench once at the crossings of
-`benches/crossings.toml` on the cells of commit 8e7e21c, with the core extracted as one cell.
+`benches/crossings.toml` on the cells of commit 0d1763e, with the core extracted as one cell
+(3 minutes on 8 cores).
 The Schmitt trigger's block bench (`blk_st`) simulates its schematic, since the trigger alone is
 no longer an extracted cell. ss_hot_bcs misses the `utp_pin` ceiling of 24 mV and is listed in
 `signoff/pending`.
 
 | crossing | utp_pin | front-end gain | loop phase margin | delay | ext / st tail margin | Schmitt block upper threshold, delay | transmitter peak |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 16.7 mV | 4.53 | 73 deg | 2.95 ns | 11 / 17 mV | 84 mV, 2.77 ns | 5.21 mA |
-| ff_hot_low | 19.4 mV | 3.01 | 72 deg | 2.55 ns | 135 / 267 mV | 69 mV, 2.20 ns | 6.18 mA |
-| ff_cold_high | 13.3 mV | 4.31 | 78 deg | 1.50 ns | 222 / 371 mV | 68 mV, 2.18 ns | 7.97 mA |
-| ss_cold_bcs | 15.6 mV | 3.52 | 68 deg | 2.84 ns | 9 / 58 mV | 62 mV, 2.41 ns | 6.18 mA |
-| ss_hot_bcs | 24.8 mV (miss) | 2.74 | 67 deg | 3.57 ns | 42 / 132 mV | 65 mV, 2.44 ns | 6.01 mA |
-| ff_hot_wcs | 19.5 mV | 4.09 | 79 deg | 2.17 ns | 263 / 413 mV | 92 mV, 2.45 ns | 6.47 mA |
-| ff_cold_wcs | 18.3 mV | 5.32 | 82 deg | 2.03 ns | 220 / 303 mV | 93 mV, 2.55 ns | 6.64 mA |
-| tt_low | 16.3 mV | 4.03 | 72 deg | 2.59 ns | 66 / 137 mV | 77 mV, 2.52 ns | 5.68 mA |
-| tt_high | 15.2 mV | 4.38 | 77 deg | 1.94 ns | 188 / 317 mV | 78 mV, 2.43 ns | 7.14 mA |
+| ss_cold | 16.7 mV | 4.77 | 74 deg | 2.99 ns | 11 / 15 mV | 84 mV, 2.77 ns | 5.21 mA |
+| ff_hot_low | 19.5 mV | 3.11 | 74 deg | 2.57 ns | 135 / 265 mV | 69 mV, 2.20 ns | 6.18 mA |
+| ff_cold_high | 13.4 mV | 4.43 | 79 deg | 1.52 ns | 222 / 369 mV | 68 mV, 2.18 ns | 7.97 mA |
+| ss_cold_bcs | 15.4 mV | 3.67 | 69 deg | 2.86 ns | 8 / 58 mV | 62 mV, 2.41 ns | 6.18 mA |
+| ss_hot_bcs | 24.6 mV (miss) | 2.84 | 69 deg | 3.58 ns | 40 / 132 mV | 65 mV, 2.44 ns | 6.01 mA |
+| ff_hot_wcs | 19.9 mV | 4.23 | 80 deg | 2.20 ns | 262 / 411 mV | 92 mV, 2.45 ns | 6.47 mA |
+| ff_cold_wcs | 19.2 mV | 5.58 | 83 deg | 2.12 ns | 221 / 301 mV | 93 mV, 2.55 ns | 6.64 mA |
+| tt_low | 16.1 mV | 4.16 | 73 deg | 2.61 ns | 65 / 136 mV | 77 mV, 2.52 ns | 5.68 mA |
+| tt_high | 15.4 mV | 4.52 | 78 deg | 1.97 ns | 189 / 315 mV | 78 mV, 2.43 ns | 7.14 mA |
 
 `make mismatch` was not run again; it ran `ripple` and `droop` over the 10 fixed-seed samples
 at tt on commit e7fa161 with no edge in any sample, and the CI run above repeats the ripple
