@@ -87,7 +87,11 @@ from copies of one tail unit held at the tail's own voltages (`benches/tails.spi
 `signoff run signoff/core.toml` (the drawn core as one cell: DRC, LVS, extraction, its own
 bench and the layout fault) gave `SIGNOFF PASS` on the same commit, with 7620 um2 for the core.
 The whole `signoff run signoff/soplar.toml` took 17.4 minutes on 8 cores (spec 14.6, faults
-2.8) with nothing else running.
+2.8) with nothing else running. `.ci/run` in a clean clone of commit b76781a, which adds only
+documents, plots and pending text, passed in 19.1 minutes on 8 cores (138 tests, `SIGNOFF PASS
+core`, `SIGNOFF OPEN soplar`, spec 15.7 and faults 3.0 minutes) with every row figure equal to
+the 0d1763e run's, and `make typical` in a fresh clone of b76781a with an empty HOME printed
+the frame with 0 errors in 4.6 minutes.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
