@@ -73,12 +73,12 @@ ci:
 PDK_ROOT ?= /opt/pdk
 CORE := signoff/core.toml
 
-LAYOUT_GDS := build/layout/soplar_core.gds build/layout/soplar_ext.gds build/layout/soplar_st.gds
+LAYOUT_GDS := build/layout/soplar_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/soplar_core.py cells/soplar_ext.spice cells/soplar_st.spice cells/soplar_core.spice
+$(LAYOUT_GDS): layout/soplar_core.py cells/soplar_ext.spice cells/soplar_st.spice cells/soplar_core.spice
 	$(KLAYOUT) -r layout/soplar_core.py
 
 # the committed picture of the drawn core, made by layout/render.py; the hidden layers carry

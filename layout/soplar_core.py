@@ -208,10 +208,11 @@ def row(sheet, devices, groups, shares, edge, face, pitch=None):
             if one["tied"] or one["off"]:
                 # A shorted dummy takes its gate to the diffusion on the side away from the real fingers, and an
                 # off device to its source, so that the tie passes no other gate contact.
-                after = found[n + 1] if n + 1 < len(found) else None
-                side = x + width - 0.15 if after is None or after["tied"] else x + 0.15
                 if one["off"]:
                     side = x + 0.15 if one["left"] == one["gate"] else x + width - 0.15
+                else:
+                    after = found[n + 1] if n + 1 < len(found) else None
+                    side = x + width - 0.15 if after is None or after["tied"] else x + 0.15
                 sheet.stub(one["gate"], centre, at(-0.37), at(-0.37), side)
                 sheet.stub(one["gate"], side, at(-0.37), at(0.3))
             else:
@@ -624,12 +625,11 @@ def main():
     parts = read_netlists("cells/soplar_ext.spice", "cells/soplar_st.spice", "cells/soplar_core.spice")
     core(layout, parts, {"soplar_ext": extractor(layout, parts), "soplar_st": schmitt(layout, parts)})
     os.makedirs(OUT, exist_ok=True)
-    for name in ("soplar_ext", "soplar_st", "soplar_core"):
-        # plain cells, without PCell context
-        options = pya.SaveLayoutOptions()
-        options.write_context_info = False
-        options.select_cell(layout.cell(name).cell_index())
-        layout.write(f"{OUT}/{name}.gds", options)
+    # the core alone is checked and simulated, as a plain cell without PCell context
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    options.select_cell(layout.cell("soplar_core").cell_index())
+    layout.write(f"{OUT}/soplar_core.gds", options)
 
 
 main()

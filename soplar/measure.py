@@ -74,11 +74,16 @@ def decoded_bits(time, data, valid, threshold):
     return [1 if value_at(time, data, edge) > threshold else 0 for edge in crossings(time, valid, threshold, -1)]
 
 
+def require_cover(time, start, end, what):
+    """Fails unless the waveform runs from start to end at least."""
+    if time[0] > start or time[-1] < end:
+        raise WaveformError(f"the waveform ({time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns) "
+                            f"does not cover the {what} ({start * 1e9:.1f} to {end * 1e9:.1f} ns)")
+
+
 def count_errors(wave, expected, start, end, threshold):
     """Wrong bits, missing or extra bits, and every miss flag within the frame."""
-    if wave["time"][0] > start or wave["time"][-1] < end:
-        raise WaveformError(f"the waveform ({wave['time'][0] * 1e9:.1f} to {wave['time'][-1] * 1e9:.1f} ns) "
-                            f"does not cover the frame ({start * 1e9:.1f} to {end * 1e9:.1f} ns)")
+    require_cover(wave["time"], start, end, "frame")
     inside = [index for index, when in enumerate(wave["time"]) if start <= when <= end]
     window = {name: [column[index] for index in inside] for name, column in wave.items()}
     bits = decoded_bits(window["time"], window["data"], window["valid"], threshold)
@@ -94,8 +99,7 @@ def count_transitions(time, output, threshold, window, markers, marker_span):
     output is not low at the window's start, and one more for each marker window that does
     not hold exactly one output pulse."""
     start, end = window
-    if time[0] > start or time[-1] < end:
-        raise WaveformError("the waveform does not cover the disturbance window")
+    require_cover(time, start, end, "disturbance window")
     spans = [(marker, marker + marker_span) for marker in markers]
 
     def in_marker(when):
@@ -178,8 +182,7 @@ FALSE_PULSE_SHARE = 0.88
 def longest_pulse(time, output, threshold, start, end):
     """Longest time the output stays high within the window, counting a pulse cut by either
     end of the window up to that end."""
-    if time[0] > start or time[-1] < end:
-        raise WaveformError("the waveform does not cover the window")
+    require_cover(time, start, end, "window")
     edges = [(when, +1) for when in crossings(time, output, threshold, +1)]
     edges += [(when, -1) for when in crossings(time, output, threshold, -1)]
     high_since = start if value_at(time, output, start) > threshold else None
@@ -198,8 +201,7 @@ def longest_pulse(time, output, threshold, start, end):
 def latest_false_pulse(time, output, threshold, start, end, spacing):
     """Longest lag of an output rise behind the rise before it, over the rises that follow the
     one before closer than the spacing (a false pulse after a real one); 0 when none does."""
-    if time[0] > start or time[-1] < end:
-        raise WaveformError("the waveform does not cover the window")
+    require_cover(time, start, end, "window")
     rises = [when for when in crossings(time, output, threshold, +1) if start <= when <= end]
     lags = [later - earlier for earlier, later in zip(rises, rises[1:]) if later - earlier < spacing]
     return max(lags, default=0.0)
