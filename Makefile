@@ -4,16 +4,19 @@ comma := ,
 space := $(empty) $(empty)
 CONFIG := signoff/soplar.toml
 PYTHON ?= python3
-RTL := rtl/soplar_dec_cosim.sv rtl/soplar_dec.sv
+# the CRC package first: Icarus reads a package before the files that import it
+RTL := rtl/soplar_crc.sv rtl/soplar_dec.sv rtl/soplar_dec_cosim.sv
+LINK_RTL := rtl/soplar_crc.sv rtl/soplar_enc.sv rtl/soplar_dec.sv rtl/soplar_dec_cosim.sv rtl/soplar_link_cosim.sv
+CRC_WORD := $(shell $(PYTHON) -c 'from soplar.stimulus import CRC_WORD; print(f"{CRC_WORD:08X}")')
 CORNERS := tt ss_cold ss_hot ff_hot
 CORNER_BENCHES := link link8 delay droop ripple startup loop frontend reflection thresholds
 LINK_RUN := build/signoff/soplar.sim.link/spec/link/tt
 
-.PHONY: all build typical corners mismatch crossings sections test ci layout png drc lvs pex rules model plots rtl clean
+.PHONY: all build typical corners mismatch crossings sections sections40 crc_corners test ci layout png drc lvs pex rules model plots rtl clean
 
 all: build
 
-build: build/rtl/soplar_dec.vvp build/rtl/soplar_dec40.vvp build/stim/link20.spice layout
+build: build/rtl/soplar_dec.vvp build/rtl/soplar_dec40.vvp build/rtl/soplar_link_crc.vvp build/stim/link20.spice layout
 
 build/rtl/soplar_dec.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -22,6 +25,11 @@ build/rtl/soplar_dec.vvp: $(RTL)
 build/rtl/soplar_dec40.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s soplar_dec_cosim -P soplar_dec_cosim.RATE=40 -o $@ $(RTL)
+
+# the encoder and the CRC-mode decoder in one image, the word from soplar/stimulus.py
+build/rtl/soplar_link_crc.vvp: $(LINK_RTL) soplar/stimulus.py
+	@mkdir -p $(@D)
+	iverilog -g2012 -s soplar_link_cosim -P "soplar_link_cosim.WORD=32'h$(CRC_WORD)" -o $@ $(LINK_RTL)
 
 build/stim/link20.spice: soplar/stimulus.py
 	$(PYTHON) -m soplar.stimulus build/stim
@@ -57,6 +65,17 @@ build/sections/link10.sp: benches/link8.sp
 build/sections/link%.sp: benches/link8.sp
 	@mkdir -p $(@D)
 	sed -e 's/ladder section 8/ladder section $*/; s/\bsec8\b/sec$*/g' $< > $@
+
+# 40 Mb/s at the source end and at the sections nearest it, at every corner
+SECTIONS40 := 2 5
+
+sections40: build $(foreach n,$(SECTIONS40),build/sections/link40_$(n).sp)
+	$(SIGNOFF) sim $(EXTRA) link40 $(foreach n,$(SECTIONS40),link40_$(n)) --corner $(subst $(space),$(comma),$(CORNERS)) --out build/sections40/run
+
+build/sections/link40_%.sp: benches/link8.sp
+	@mkdir -p $(@D)
+	sed -e 's/ladder section 8/ladder section $*/; s/\bsec8\b/sec$*/g; s/20 Mb\/s/40 Mb\/s/' \
+	  -e 's/link20/link40/g; s/soplar_dec\.vvp/soplar_dec40.vvp/; s/stop = 2400n/stop = 1500n/; s/frame_end = 2200n/frame_end = 1300n/' $< > $@
 
 VENV := build/venv
 
@@ -117,9 +136,14 @@ $(VENV)/.plots: $(VENV)/bin/pytest
 	$(VENV)/bin/pip install -q matplotlib
 	touch $@
 
-# the decoder's Icarus bench and reset test, and its run through the stock OpenROAD flow
+# the Icarus benches and reset tests of the decoder and the encoder, and their runs through the
+# stock OpenROAD flow at both rates
 rtl:
-	$(SIGNOFF) sim $(CONFIG) rtl reset flow --out build/rtl/signoff
+	$(SIGNOFF) sim $(CONFIG) rtl reset enc_rtl enc_reset flow flow_dec40 flow_enc20 flow_enc40 --out build/rtl/signoff
+
+# the encoder's CRC frame through the transistors at every corner; CI runs it at tt
+crc_corners: build
+	$(SIGNOFF) sim $(CONFIG) link_crc --corner $(subst $(space),$(comma),$(CORNERS)) --out build/crc_corners
 
 clean:
 	rm -rf build

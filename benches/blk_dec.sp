@@ -54,10 +54,10 @@ xr33 r33 0 marker at={t0+33*tb+18.5n}
 abits [clk rst_n pulse] [clk_d rst_d pulse_d] tobit
 .model tobit adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
-adec [clk_d rst_d pulse_d] [data_d valid_d locked_d miss_d] dec
+adec [clk_d rst_d pulse_d] [data_d valid_d locked_d miss_d done_d good_d] dec
 .model dec d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/soplar_dec.vvp"] delay=1e-12
 
-alevels [data_d valid_d locked_d miss_d] [data valid locked miss] tolevel
+alevels [data_d valid_d locked_d miss_d done_d good_d] [data valid locked miss frame_done frame_good] tolevel
 .model tolevel dac_bridge out_low=0 out_high=1.2 t_rise=10p t_fall=10p
 
 .control

@@ -12,7 +12,7 @@
 vsup src_set 0 dc {vdd}
 
 .control
-save v(src) v($rxpin) v($rxout) v(data) v(valid) v(miss) v(locked) v($ext_tail) v($st_tail) $ext_vdss $st_vdss
+save v(src) v($rxpin) v($rxout) v(data) v(valid) v(miss) v(locked) v(frame_done) v(frame_good) v($ext_tail) v($st_tail) $ext_vdss $st_vdss
 tran 50p $stop 0 50p
 meas tran pin_idle_v avg v($rxpin) from=150n to=200n
 meas tran pin_dip_v min v($rxpin) from=200n to=$frame_end
@@ -29,5 +29,7 @@ let valid = v(valid)
 let miss = v(miss)
 let locked = v(locked)
 let rx_out = v($rxout)
-wrdata $waveform data valid miss locked rx_out
+let frame_done = v(frame_done)
+let frame_good = v(frame_good)
+wrdata $waveform data valid miss locked rx_out frame_done frame_good
 .endc

@@ -1,7 +1,7 @@
 SOPLAR link: far-end node to near-end node, preamble and 32 PRBS7 bits at 40 Mb/s
 .include build/stim/link40.spice
 .model dec d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/soplar_dec40.vvp"] delay=1e-12
-xdec rx_buf data valid locked miss soplar_bench_dec
+xdec rx_buf data valid locked miss frame_done frame_good soplar_bench_dec
 
 * one tail unit of each tail, copied at the tails' own voltages
 xcpx xnear.xrx.xcore.xext_tail xnear.xrx.nb_ext soplar_tail_copy

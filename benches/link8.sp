@@ -9,7 +9,7 @@ ibm sec8 ib_mid dc 10u
 rbm sec8 ib_mid 20meg
 xbufm rx_buf_mid rx_mid sec8 0 sg13g2_buf_1
 cbufm rx_buf_mid 0 5f
-xdec rx_buf_mid data valid locked miss soplar_bench_dec
+xdec rx_buf_mid data valid locked miss frame_done frame_good soplar_bench_dec
 
 * one tail unit of each tail, copied at the tails' own voltages
 xcpx xmid.xrx.xcore.xext_tail xmid.xrx.nb_ext soplar_tail_copy

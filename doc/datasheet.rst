@@ -53,36 +53,49 @@ Pins
 ----
 
 The analog node is the subcircuit ``soplar`` (``cells/soplar.spice``). The decoder
-``soplar_dec`` (``rtl/soplar_dec.sv``) is standard-cell logic in the same 1.2 V domain.
+``soplar_dec`` (``rtl/soplar_dec.sv``) and the encoder ``soplar_enc`` (``rtl/soplar_enc.sv``)
+are standard-cell logic in the same 1.2 V domain, and share the CRC step of
+``rtl/soplar_crc.sv``.
 
-======== ========= ======= ================== =============================================
-pin      direction domain  range              driven by, and loads
-======== ========= ======= ================== =============================================
-vdd      supply    vdd     1.08 to 1.32 V     the shared supply pair, droop included. The
-                                              receiver draws 267 uA at tt and the
-                                              transmitter sinks its pulses from it
-vss      supply    vss     0 V                the pair's return
-sink     analog    vdd     0 to vdd           drain of the transmitter's NMOS sink through
-                                              its rppd; tie to vdd at the node's pin
-tx_in    input     vdd     0 or vdd           the node's Manchester stream. Each edge gives
-                                              one pulse. The input gate is about 2 fF
-ibias    input     vdd     10 uA into the pin a reference current from the node's bias
-                                              generator into an NMOS diode
-rx_out   output    vdd     0 or vdd           Schmitt trigger output, one pulse a received
-                                              pulse; drives one sg13g2_buf_1 in front of
-                                              ``pulse``
-clk      input     vdd     160 MHz            the node's clock; any phase against the
-                                              transmitter's
-rst_n    input     vdd     0 or vdd           asynchronous clear, released synchronously to
-                                              ``clk``
-pulse    input     vdd     0 or vdd           ``rx_out`` through the buffer; toggles a
-                                              capture flip-flop
-data     output    vdd     0 or vdd           the decoded bit, settled when ``valid`` falls
-valid    output    vdd     0 or vdd           one pulse a decoded bit
-locked   output    vdd     0 or vdd           high from the lock in the preamble through
-                                              the frame's last bit
-miss     output    vdd     0 or vdd           a mid-bit pulse did not come in time
-======== ========= ======= ================== =============================================
+========== ========= ======= ================== =============================================
+pin        direction domain  range              driven by, and loads
+========== ========= ======= ================== =============================================
+vdd        supply    vdd     1.08 to 1.32 V     the shared supply pair, droop included. The
+                                                receiver draws 267 uA at tt and the
+                                                transmitter sinks its pulses from it
+vss        supply    vss     0 V                the pair's return
+sink       analog    vdd     0 to vdd           drain of the transmitter's NMOS sink through
+                                                its rppd; tie to vdd at the node's pin
+tx_in      input     vdd     0 or vdd           the node's Manchester stream. Each edge gives
+                                                one pulse. The input gate is about 2 fF
+ibias      input     vdd     10 uA into the pin a reference current from the node's bias
+                                                generator into an NMOS diode
+rx_out     output    vdd     0 or vdd           Schmitt trigger output, one pulse a received
+                                                pulse; drives one sg13g2_buf_1 in front of
+                                                ``pulse``
+clk        input     vdd     160 MHz            the node's clock; any phase against the
+                                                transmitter's
+rst_n      input     vdd     0 or vdd           asynchronous clear, released synchronously to
+                                                ``clk``
+pulse      input     vdd     0 or vdd           ``rx_out`` through the buffer; toggles a
+                                                capture flip-flop
+data       output    vdd     0 or vdd           the decoded bit, settled when ``valid`` falls
+valid      output    vdd     0 or vdd           one pulse a decoded bit
+locked     output    vdd     0 or vdd           high from the lock in the preamble through
+                                                the frame's last bit
+miss       output    vdd     0 or vdd           a mid-bit pulse did not come in time
+frame_done output    vdd     0 or vdd           one cycle at the end of each frame, and with
+                                                ``miss`` when a frame breaks off after the
+                                                start of its data
+frame_good output    vdd     0 or vdd           with ``frame_done``: every bit received, no
+                                                ``miss``, and the CRC matched in the CRC mode
+load       input     vdd     0 or vdd           encoder: sends ``word`` when ``busy`` is low
+word       input     vdd     32 bits            encoder: the data, most significant bit first
+busy       output    vdd     0 or vdd           encoder: high through the frame and the two
+                                                idle bits after it, and after a reset
+tx_out     output    vdd     0 or vdd           encoder: the Manchester line level, to
+                                                ``tx_in`` through one sg13g2_buf_1
+========== ========= ======= ================== =============================================
 
 Operating conditions
 --------------------
@@ -90,12 +103,15 @@ Operating conditions
 ===================================== ============================================
 supply at the pins, droop included     1.08 to 1.32 V
 temperature                            -20 to 85 C
-bit rate                               20 Mb/s (40 Mb/s shown at tt only)
+bit rate                               20 Mb/s at every node position, 40 Mb/s at
+                                       the source end and section 2 only
 decoder clock                          160 MHz, both edges used
 bias reference                         10 uA
 pulse at the receiving pin             40 mV least, at the transmitter's weakest
                                        corner (ss, 1.08 V, 85 C) and 44 mV most
-frame                                  preamble 10101011, then 32 data bits
+frame                                  preamble 10101011, 32 data bits, 16 CRC
+                                       bits in the CRC mode, then two idle bits
+                                       least before the next frame
 ===================================== ============================================
 
 Electrical characteristics
@@ -194,21 +210,32 @@ as the next step.
 Link model
 ----------
 
-``soplar/model.py`` computes the bit error rate from the eye at the pin. The pulse reaching
-the Schmitt trigger is the pin amplitude times the chain's pulse gain. The eye margin is the
-amplitude times its retention (the weakest frame pulse's chain response against that of a
-lone pulse), less the pin-referred upper threshold and a 3-sigma untrimmed offset. A bit fails
-when either of its pulses is missed, when the trigger stays high because the offset and noise
-hold it above its lower threshold, or when noise at idle crosses the upper threshold. Each
-term is a Gaussian tail over the noise, and the rate is their sum. The ``model`` bench takes
-every parameter from block runs at the same corner: the thresholds and chain gain from the
-single-pulse bisection, the retention from the far transmitter's preamble through the ladder
-below threshold, the hysteresis from the Schmitt trigger's schematic alone (the drawn core is
-one extracted cell), the offset from 16 fixed-seed
-mismatch samples of the idle level and the trigger's static threshold, and the noise from
-``.noise`` at the idle point over 1 MHz to 1 GHz. The extractor and trigger are switched by
-the signal, so the noise is an estimate, and the rhigh and rppd resistors are checked to
-contribute to it.
+``soplar/model.py`` computes the bit error rate from the eye at the pin and from the release
+of the output before the next pulse. The pulse reaching the Schmitt trigger is the pin
+amplitude times the chain's pulse gain. The eye margin is the amplitude times its retention
+(the weakest frame pulse's chain response against that of a lone pulse), less the
+pin-referred upper threshold and a 3-sigma untrimmed offset. A bit fails when either of its
+pulses is missed, when the trigger stays high because the offset and noise hold it above its
+lower threshold, when noise at idle crosses the upper threshold, or when the output is still
+high from the pulse before, or from that pulse's reflection, at the moment the next pulse
+would raise it. The timing margin is half a bit plus the rise lag (the delay from a transmitter
+edge to the output's rise) less the release (the latest fall of the output after an edge), and
+its spread is the noise at the trigger's input over that input's fall rate at the release.
+Each term is a Gaussian tail, and the rate is their sum, at most 1. A lost boundary pulse
+inverts the bits after it, so a frame of N bits fails with probability 1 - (1 - BER)^N, given
+for the 40-bit frame and the 56-bit CRC frame.
+
+The ``model`` bench (``python3 -m soplar.corner``) takes every parameter from block runs at the
+same corner: the thresholds and chain gain from the single-pulse bisection, the retention from
+the far transmitter's preamble through the ladder below threshold, the hysteresis from the
+Schmitt trigger's schematic alone (the drawn core is one extracted cell), the offset from the
+same 20 fixed-seed mismatch samples as ``utp_pin_sigma`` (the idle level and the trigger's
+static threshold of each), the release and rise lag from the reflection deck at a node beside
+the far-end transmitter, and the noise from ``.noise`` at the idle point over 1 MHz to 1 GHz.
+The noise is taken at the trigger's pair outputs and referred to its input through the pair's
+AC gain, so the pair's own noise is included. The extractor and trigger are switched by the
+signal, so the noise is an estimate, and the rhigh and rppd resistors are checked to contribute
+to it.
 
 Model figures by corner:
 
@@ -220,26 +247,38 @@ retention                           0.842   0.929   0.889   0.869
 upper threshold at the pin (mV)     15.4    16.7    21.0    18.8
 lower threshold at the pin (mV)     9.4     10.0    11.1    11.7
 hysteresis at the pin (mV)          0.82    1.29    1.11    0.71
-offset sigma, 16 samples (mV)       0.99    1.12    1.17    1.25
-noise at the pin, estimated (mV)    0.30    0.29    0.39    0.39
-eye margin at 40 mV (mV)            15.3    17.1    11.0    12.2
-log10 bit error rate at 40 mV       -102.2  -111.8  -81.8   -94.0
+offset sigma, 20 samples (mV)       0.69    0.79    0.89    0.92
+noise at the pin, estimated (mV)    0.31    0.30    0.41    0.40
+eye margin at 40 mV (mV)            16.2    18.1    11.9    13.2
+release after a pulse (ns)          31.0    36.3    36.3    26.9
+rise lag (ns)                       3.25    3.94    4.30    2.21
+timing margin (ns)                  -2.76   -7.40   -6.96   0.31
+timing sigma (ps)                   27      24      57      27
+log10 BER, eye terms, 40 mV         -125.4  -141.2  -93.6   -110.4
+log10 BER, 40 mV                    0       0       0       -29.9
+log10 frame error rate, 56 bits     0       0       0       -28.2
 least error-free amplitude (mV)     20      19      25      23
 =================================== ======= ======= ======= =======
 
+At tt, ss_cold and ss_hot the node beside the far-end transmitter lets go after the next pulse
+is due, so the model gives certain errors there, as the ``reflection`` bench does on the
+transistors (three pulses lost at each). The ``ber`` row is missed at those corners and listed
+in ``signoff/pending``. The eye terms alone hold the ``ber_eye`` row with more than 90 decades
+to spare. At ff_hot the margin is 0.31 ns, about 11.5 timing sigmas.
+
 The least error-free amplitude is the model's answer to the transistors' 1 mV bisection on
 32-bit bursts: the least amplitude at which the burst is more likely free of errors than not,
-with no random offset, as in the nominal circuit that the transistors simulate. At tt the
-``sensitivity`` bench found 20.9 mV on transistors (four bursts) against 20 mV from the model,
-an error of 4.1% (limit 25%).
+with no random offset, as in the nominal circuit that the transistors simulate. The bursts are
+received at the source end, so only the eye terms apply. At tt the ``sensitivity`` bench found
+20.9 mV on transistors (four bursts) against 20 mV from the model, an error of 4.1% (limit 25%).
 
-The offset sigma from these samples (0.99 mV at tt) is larger than the spread of the full
-threshold search over its own 20 samples (0.88 mV), which also holds the mismatch of the
-chain's pulse gain; the two are separate draws of 16 and 20 samples, each with a standard error
-near 16 to 18%. The extractor's dummies are devices of the netlist, so the draw changed with
-them: the same sizes gave 0.72 and 1.14 mV before. With 1.33 mV, the threshold spread's
-ceiling, in its place the eye at 40 mV would still exceed 25 noise sigmas at every
-corner.
+The ``sigma`` bench (``python3 -m soplar.mismatch``) compares the model's offset with the
+transistors on the same 20 samples: the model's estimate spreads by 0.69 mV, and single-pulse
+bisections to 0.25 mV on the same samples spread by 0.88 mV, an error of 20.8% (own limit 25%,
+row ``model_sigma``). The two correlate by 0.77 over the samples. The model's estimate leaves
+out the mismatch of the chain's pulse gain and of the trigger's dynamic threshold, so it reads
+low. With the offset doubled or set to zero the row misses (58% and 100%, scratch runs at tt).
+Noise can't be compared this way, because devices are silent in transient.
 
 Current and area
 ----------------
@@ -276,49 +315,95 @@ The pair and the diode loads are closed by off dummies that share their outer dr
 each output, and the vdd strap stands outermost, a spare pitch from the signal straps, because
 vdd carries the received pulse here.
 
-Decoder
--------
+Encoder, framing and decoder
+----------------------------
 
-Each receiver pulse toggles a capture flip-flop, which three flip-flops of the 160 MHz domain
-synchronise on both clock edges, so intervals are timed in 3.125 ns units. The preamble locks
-the bit phase and the final 11 marks the start of data. A pulse inside the half-bit window
-(7 to 9 units) or the bit window (15 to 17 units) after the last accepted one is taken, and any
-other pulse is ignored, so the reflection that follows a real pulse is rejected while it lags
-by 18.75 ns or less. A mid-bit pulse that does not arrive within nine cycles raises ``miss``.
+The encoder sends a frame when ``load`` is high at a rising clock edge and ``busy`` is low: the
+preamble 10101011, the 32 bits of ``word`` and, in the CRC mode (parameter ``CRC`` = 1), 16 CRC
+bits, each most significant bit first. A bit is sent as its complement in its first half and
+its value in its second half, so the line idles low and a one rises at mid-bit, and each
+transition becomes one transmitter pulse. The line then stays low for two whole bits before
+the encoder takes the next load, and it keeps the same two idle bits after a reset. The CRC is
+CRC-16/CCITT (polynomial 0x1021, initial value 0xFFFF, no reflection, no final XOR) over the
+32 data bits. The ASCII string "123456789" gives 0x29B1.
 
-The self-checking testbench (``tb/soplar_dec_tb.sv``) compares the decoder with a reference
-model written apart from it over PRBS7, all-zeros, all-ones and alternating frames, a
-transmitter clock 1% slow and fast, arrival phases swept over a clock period, jitter, lost
-mid-bit pulses, reflections and reset in mid-frame. It runs 1169 cases at 20 and 40 Mb/s
-and finds the decoder equal to the model in every one. 73 of them still fail on the decoded
-data and are listed in ``tb/known_misses.txt``: every one has a reflection 19 or 20 ns behind
-its pulse. On the 3.125 ns grid such a reflection can measure 7 units, as the shortest real
-half bit (1% fast with 0.5 ns of jitter, 23.75 ns) also does, so it is taken for a half bit.
-A node whose reflection lags by more than 18.75 ns can lose its frame. The reset test
-(``tb/soplar_dec_reset_tb.sv``) finds no output unknown after reset.
+========================= ============ ============ ============ ============
+encoder timing, clocks    20 Mb/s      20 Mb/s, CRC 40 Mb/s      40 Mb/s, CRC
+========================= ============ ============ ============ ============
+load to first tx_out edge 4            4            2            2
+frame                     320          448          160          224
+frames back to back       336          464          168          232
+========================= ============ ============ ============ ============
 
-The flow (``flow/run.sh``) takes ``soplar_dec`` through the kit's stock OpenROAD flow at
-160 MHz in sg13g2_stdcell and times the routed design at the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) libraries one at a time, with a 5% derate and re-extracted parasitics.
+Framing rule: frames on the line are separated by two idle bits or more, in both modes. A node
+whose transmitter is driven by ``soplar_enc`` keeps the rule by itself.
 
-===================================== ================
-route violations                      0
-worst setup slack                     0.50 ns
-worst hold slack                      0.13 ns
-power, fast library, default activity 0.47 mW
-cells (fill excluded)                 222
-core area                             7804 um2
-===================================== ================
+The decoder's capture flip-flop toggles on each receiver pulse, and three flip-flops of the
+160 MHz domain synchronise it on both clock edges, so intervals are timed in 3.125 ns units.
+The preamble locks the bit phase and its final 11 marks the start of data. A pulse inside the
+half-bit window or the bit window after the last accepted one is taken, and any other pulse is
+ignored. A mid-bit pulse that does not arrive inside the bit window raises ``miss``, and the
+decoder hunts for the next preamble.
 
-The constraints (``flow/constraint.sdc``) treat ``pulse`` as a clock of 5 ns, the closest
-spacing of a reflection and the next pulse, and bound the capture flip-flop's paths into the
-synchroniser at 1 ns with no hold check. ``rst_n`` is timed against ``clk``, because the
-decoder has no reset synchroniser of its own, so the integrating design must release it
-synchronously. Parasitics are extracted from the routed database with the kit's nominal rules,
-with capacitance scaled by 1.12 at the slow library and 0.88 at the fast one. The power uses
-OpenSTA's default activity and counts ``pulse`` as a 200 MHz clock, which overstates the one
-flip-flop that it drives. The flow's LVS and a DRC of its GDS were not run; the violation count
-is the detailed router's own.
+============== ========== ========== ============================================
+RATE           half bit   bit        reflection always ignored when it lags by
+============== ========== ========== ============================================
+20             7 to 9     15 to 17   18.75 ns or less
+40             3 to 5     7 to 9     less than 6.25 ns
+============== ========== ========== ============================================
+
+To the host, ``valid`` marks each of the 32 data bits of a frame with ``data`` (the CRC bits
+are not given out), 12.5 to 18.75 ns after the rising edge at ``pulse`` of the mid-bit pulse
+that decides the bit, counted to the clock edge that raises ``valid``. ``frame_done`` comes one
+cycle at the end of every frame whose data had started, with the same latency after the last
+bit's mid-bit pulse. A frame is to be used only when ``frame_good`` is high with
+``frame_done``. After ``miss`` the decoder can lock inside the rest of the damaged frame and
+give bits and further bad frame ends before the idle bits, so bits since the last frame end
+must be dropped unless the frame ends good. Without the idle bits, a lost pulse can also cost
+the frames that follow.
+
+At 40 Mb/s no window separates a reflection that lags by 6.25 ns or more from a real half bit,
+which measures 3 to 5 units. ``make sections40`` ran the 40 Mb/s link with the receiving node
+at the source end, section 2 and section 5 at the four corners (extracted core, decoder
+windows as above): the source end and section 2 decode the frame with no error at every
+corner, and section 5 loses it at every corner (false pulses 8.7 to 10.5 ns behind the real
+ones at tt and ff_hot). 40 Mb/s is therefore stated only for nodes within two sections of the
+source end.
+
+The decoder's testbench (``tb/soplar_dec_tb.sv``) runs both rates in both modes and judges
+every frame of a case against a frame-level reference (``tb/soplar_dec_ref.sv``), which states
+each frame's outcome from the line code and the framing rule: a whole frame decodes exactly and
+ends good, a frame that loses a mid-bit pulse raises ``miss``, keeps its bits up to the lost
+one and never ends good, and every later frame two idle bits behind a lost pulse, a false
+pulse or a reset decodes. The cases cover PRBS7, all-zeros, all-ones and alternating data, a
+transmitter 1% slow and fast, arrival phases over a clock period, jitter, lost and false pulses,
+reflections 0 to 20 ns behind every pulse at 20 Mb/s and 0 to 8 ns at 40 Mb/s, and reset in
+mid-frame. Of its 3616 cases none fails outside the list of known misses
+(``tb/known_misses.txt``), and in the CRC mode no frame ends good with data other than the
+frame sent. 197 cases are listed misses: at 20 Mb/s a reflection 19 or 20 ns behind its pulse
+can measure 7 units, as the shortest real half bit does, and at 40 Mb/s one 8 ns behind can
+measure 3 units. With frames back to back, 65 of its 84 lost-pulse cases lose a later frame;
+they are printed as outside the framing rule. The encoder's testbench (``tb/soplar_enc_tb.sv``)
+reads 236 frames from ``tx_out`` alone at both rates and in both modes, against its own CRC,
+with loads back to back, loads while busy and resets in mid-frame, and finds every frame and
+gap right. The reset tests find no output of either block unknown after reset.
+
+A CRC frame also crosses the transistors (row ``link_crc``): the encoder, through d_cosim and
+one sg13g2_buf_1, drives the far-end transmitter, and the near-end receiver and the decoder in
+the CRC mode take the frame. It decodes all 32 bits with one good frame end at every corner
+(``make crc_corners``, extracted core; CI runs it at tt).
+
+FLOW_TABLE
+
+The constraints treat ``pulse`` as a clock of 5 ns, the closest spacing of a reflection and
+the next pulse, and bound the capture flip-flop's paths into the synchroniser at 1 ns with no
+hold check (``flow/dec.sdc``). The encoder has its clock alone (``flow/enc.sdc``). ``rst_n``
+is timed against ``clk``, because neither block has a reset synchroniser of its own, so the
+integrating design must release it synchronously. Parasitics are extracted from the routed
+database with the kit's nominal rules, with capacitance scaled by 1.12 at the slow library and
+0.88 at the fast one. The power uses OpenSTA's default activity and counts ``pulse`` as a
+200 MHz clock, which overstates the one flip-flop that it drives. The flow's LVS and a DRC of
+its GDS were not run; the violation count is the detailed router's own.
 
 The decoder's own switching current is not simulated in the link benches, because d_cosim
 logic draws none. Its 160 MHz content reaches the receiver's pin like ripple. The receiver was

@@ -531,12 +531,52 @@ Reflection rejected only to 18.75 ns
    units, so no window on this grid separates the two. While hunting, the false half bits break
    the three full bits that lock the phase; once locked, they give a wrong bit or ``miss``.
    Not mended: it needs a finer time base than both edges of 160 MHz, or a decision that waits
-   for the next pulse. The cases stay in ``tb/known_misses.txt`` and the row
-   ``decoder_reflection_20ns`` in ``signoff/pending``.
+   for the next pulse. The frame-level bench with the CRC mode (``python3 -m soplar.logic
+   bench``) fails 153 of its 942 reflection cases at 20 Mb/s in the same way, and passes every
+   reflection of 0 to 16 ns, the line's own. At 40 Mb/s the same grid lets a reflection 8 ns
+   behind measure 3 units, the half-bit window's low end, in 44 of 390 cases. The cases stay in
+   ``tb/known_misses.txt`` and the row ``decoder_reflection_lag`` in ``signoff/pending``.
 
 Reset never applied in the first sanity bench
    ``rst_n`` was set low where it was declared, which gives no falling edge, so the
    asynchronous reset never fired. The bench drives it low after a short delay.
+
+Two Icarus instances in one ngspice run
+   The first CRC link deck gave the encoder and the decoder a d_cosim instance each. The second
+   one stopped with "This VVP simulation has already run and can not be reused" (a scratch
+   deck of two toggle flip-flops showed the same), since the ivlng shim holds one VVP run per
+   process. Both now share one image, ``rtl/soplar_link_cosim.sv``, each with its own clock and
+   reset.
+
+First CRC frame never sent
+   In the first ``link_crc`` run (``signoff sim signoff/soplar.toml link_crc --corner tt``)
+   the pin showed no dip (``pulse_mv`` 0) and ``rx_out`` never rose. The load came at 170 ns,
+   while the encoder still held ``busy`` for its two idle bits after the reset released at
+   101 ns (until about 201 ns), so it was ignored as the encoder's ports say. The load now comes
+   at 230 ns, and the frame decodes with one good frame end.
+
+Cut frames end more than once
+   The first frame-level reference wanted exactly one frame end from a frame that lost a
+   mid-bit pulse, and none when the pulse was lost in the preamble. 131 of the 336 lost-pulse
+   cases failed that (83 frames ended twice, and 48 cut in the preamble ended once). After
+   ``miss`` the decoder hunts in the rest of the damaged frame, can lock on its payload and
+   ends that false frame badly when the gap raises ``miss`` again. That is the framing as
+   designed, so the reference now wants no good end, and at least one bad end once the data had
+   started. No false frame ended good, in either mode, with two idle bits behind it.
+
+A reset that runs into the next frame
+   At 40 Mb/s a 40-cycle reset near the end of a frame (bits 37 and 53) lasted until the next
+   frame's preamble had started, so the later frame missed its lock (three cases in each mode).
+   The encoder keeps its two idle bits after a reset as well, so the bench now starts the later
+   frame two bits after the later of the frame's end and the reset's release.
+
+Reset test read known outputs as unknown
+   With the CRC instances added, the reset test read every output unknown right after the
+   reset, although each was 0. Icarus's ``$isunknown`` returned 1 for a variable bit select of
+   a known vector, as it does for a concatenation. Each output bit is now compared with 0 and 1.
+   With the reset of ``state`` left out of a copy of the decoder, the test counts 4 unknown
+   outputs, so it can fail. The decoder's state ``case`` lost its default arm for the same
+   reason: the arm turned an unknown state into HUNT in simulation and hid a missing reset.
 
 Model
 -----

@@ -272,8 +272,7 @@ Review of the whole circuit
 
 The whole circuit, with its drawn core extracted, was read as netlists, layout and waveforms,
 its benches were run one at a time outside CI, and the decoder ran against frames written apart
-from its bench. The findings below are those that bear on the receiver, the drawn core and the
-project's own targets; the decoder's framing findings are later work.
+from its bench.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +317,86 @@ project's own targets; the decoder's framing findings are later work.
        and 8.0 fF.
      - LVS of ``soplar_core`` (``signoff run signoff/core.toml``) and the extracted
        capacitances in the datasheet; ``thresholds`` and every other row in the CI run.
+   * - D4
+     - Frames sent back to back with one mid-bit pulse lost: the decoder raises ``miss``, then
+       locks inside the payload, because with sink-only pulses 10101011 and 01010100 are the
+       same pulse train, and 3 of the next 5 frames come out short with no flag.
+     - high
+     - Frames are separated by two idle bits least, which the encoder (``rtl/soplar_enc.sv``)
+       keeps after every frame and after a reset. The decoder's CRC mode checks CRC-16/CCITT
+       over the data and gives ``frame_done`` and ``frame_good``. With the gap, every frame
+       after a lost pulse, a false pulse or a reset decodes in the decoder's bench, in both
+       modes. Back to back, 65 of the 84 lost-pulse cases still lose a later frame, and they
+       are printed as outside the framing rule.
+     - Rows ``decoder_bench`` and ``decoder_good_wrong`` (no frame ends good with data not
+       sent), ``encoder_bench`` with the planted gap fault, and ``link_crc`` through the
+       transistors.
+   * - D5
+     - At 40 Mb/s the half-bit window (3 to 5 units) takes every reflection that lags by
+       6.25 ns or more, and a window one unit shorter passed the bench, so no case held the
+       windows. RATE 40 was never synthesised.
+     - medium
+     - No window at 40 Mb/s separates a reflection from a real half bit, which measures 3 to 5
+       units, so the datasheet states the node positions at which 40 Mb/s holds: the source
+       end and section 2 decode at every corner, section 5 loses the frame (``make
+       sections40``). The bench runs reflections of 0 to 8 ns at RATE 40; the 8 ns cases are
+       listed misses. A window one unit shorter at either end now fails 488 cases. Both
+       designs go through the flow at RATE 40.
+     - ``decoder_bench``; rows ``link_40m``, ``dec40_*`` and ``enc40_*``; ``make sections40``.
+   * - D6
+     - ``ber`` equalled the re-arm term at every corner, took 0.94 mV of offset sigma where the
+       threshold search measured 1.47 mV, had no term for a receiver still high when the next
+       pulse comes, and gave no frame error rate, although one lost boundary pulse inverts the
+       bits after it.
+     - high
+     - The offset sigma comes from the same 20 seeds as ``utp_pin_sigma``, the noise holds the
+       Schmitt trigger's pair (referred to its input through its AC gain), and a timing term
+       takes the reflection bench's release at the same corner: a pulse half a bit after
+       another is lost when the release comes later than half a bit plus the rise lag, with a
+       Gaussian tail over the noise divided by the trigger input's fall rate. The sum is clamped
+       at 1, and a frame error rate is printed for 40 and 56-bit frames. At tt, ss_cold and
+       ss_hot the timing term is certain, as the transistors lose those pulses, so ``ber`` is
+       missed there and listed with the reflection rows.
+     - Rows ``ber`` (listed) and ``ber_eye`` (the eye terms alone, where the planted
+       level-shifter fault is aimed).
+   * - D7
+     - ``model_agreement`` passed with the model's noise at 1 uV and at 0.3 mV, and the offset
+       was forced to zero in its burst search, so no row moved when the noise or offset was
+       wrong.
+     - medium
+     - An own row compares the model's spread of the pin-referred threshold over seeds 1 to 20
+       with single-pulse bisections on the same samples. With the model's offset forced to zero
+       or doubled it misses (100% and 58%). Noise can't be compared this way, because devices
+       are silent in transient.
+     - Row ``model_sigma``.
+   * - D8
+     - The bench's reflections sat 12 to 20 ns behind a pulse, while the line's reach the
+       decoder 0 to 16 ns behind, and its reference model restated the RTL cycle by cycle.
+     - low
+     - Reflections of 0 to 20 ns (a reflection closer than 4 ns widens its pulse), and a
+       reference (``tb/soplar_dec_ref.sv``) that states each frame's outcome from the line code
+       and the framing rule. Every frame of a case is judged, with the latency from a pulse to
+       ``valid`` held to 12.5 to 18.75 ns.
+     - ``decoder_bench``.
+   * - D9
+     - ``soplar/amplitude.py``, ``model.py`` and ``blocks.py`` imported each other in a
+       circle.
+     - low
+     - ``soplar/model.py`` holds the equations over a record of parameters and imports only
+       the shared bisection. Block runs (``blocks``, ``thresholds``, ``bursts``) sit below it,
+       and the searches above it: ``corner`` gathers the parameters and is the model bench,
+       ``mismatch`` is the sigma bench, and ``amplitude`` runs the bursts. A test reads the
+       imports and finds no circle.
+     - ``tests/test_model.py``.
+   * - E3
+     - In the CRC mode, frames back to back with a pulse lost at bit 10: about 21% of lost
+       pulses let the decoder lock inside the payload, and the false frame's 48 bits swallow
+       the next preamble, so that frame never ends.
+     - medium
+     - The same two idle bits, kept by the encoder in both modes. The decoder's bench runs the
+       lost-pulse cases back to back in the CRC mode too: later frames are lost, but none ends
+       good with data not sent.
+     - ``decoder_bench``, ``decoder_good_wrong``.
    * - D10
      - ``make typical`` stopped before printing the decoded frame, because ``signoff sim``
        judged ``pulse_most`` at tt although the row's only corner is ss_hot.

@@ -1,13 +1,22 @@
 flow_dir := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+rtl_dir  := $(abspath $(flow_dir)/../rtl)
 
-export DESIGN_NAME     = soplar_dec
-export DESIGN_NICKNAME = soplar_dec
+# variant, set by run.sh
+SOPLAR_DESIGN ?= soplar_dec
+SOPLAR_RATE   ?= 20
+
+export DESIGN_NAME     = $(SOPLAR_DESIGN)
+export DESIGN_NICKNAME = $(SOPLAR_DESIGN)$(SOPLAR_RATE)
 export PLATFORM        = ihp-sg13g2
 
 # sources
+# The CRC package is read first, ahead of the modules that import it.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(flow_dir)/../rtl/soplar_dec.sv
-export SDC_FILE           = $(flow_dir)/constraint.sdc
+export VERILOG_FILES      = $(wildcard $(rtl_dir)/soplar_crc.sv) $(rtl_dir)/$(SOPLAR_DESIGN).sv
+# slang passes over an override that the top does not declare, without a
+# warning, so a top without CRC takes this list as well.
+export VERILOG_TOP_PARAMS = RATE $(SOPLAR_RATE) CRC 1
+export SDC_FILE           = $(flow_dir)/$(patsubst soplar_%,%,$(SOPLAR_DESIGN)).sdc
 export ABC_CLOCK_PERIOD_IN_PS = 6250
 
 # timing corners
@@ -28,8 +37,9 @@ export MAKE_TRACKS      = $(flow_dir)/tracks.tcl
 # clock tree
 # Liberty caps every output at a fanout of 8, clock buffers included, so the
 # leaf clusters must stay at 8 sinks and the root needs buffers along its wire.
+# At 100 um the encoder's root drove all 16 of its leaf buffers directly.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # routing
 export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl

@@ -6,26 +6,40 @@ fail() {
   exit 1
 }
 
+design=${1:-soplar_dec}
+rate=${2:-20}
+[ $# -le 2 ] || fail "usage: bash flow/run.sh [soplar_dec|soplar_enc] [20|40]"
+case $design in
+  soplar_dec|soplar_enc) ;;
+  *) fail "no design $design, only soplar_dec or soplar_enc" ;;
+esac
+case $rate in
+  20|40) ;;
+  *) fail "no rate $rate, only 20 or 40" ;;
+esac
+
 root=$PWD
 [ -f "$root/flow/config.mk" ] || fail "run from the project root (flow/config.mk not found)"
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 [ -f "$flow_home/Makefile" ] || fail "no ORFS Makefile under $flow_home"
 libraries=$flow_home/platforms/ihp-sg13g2/lib
 
-work=${SIGNOFF_DIR:-build/flow}
+work=${SIGNOFF_DIR:-build/flow/$design$rate}
 mkdir -p "$work" || fail "cannot create $work"
 work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/timing"
 cd "$work" || fail "cannot enter $work"
 
-results=results/ihp-sg13g2/soplar_dec/base
-logs=logs/ihp-sg13g2/soplar_dec/base
-reports=reports/ihp-sg13g2/soplar_dec/base
+results=results/ihp-sg13g2/$design$rate/base
+logs=logs/ihp-sg13g2/$design$rate/base
+reports=reports/ihp-sg13g2/$design$rate/base
+sdc=$root/flow/${design#soplar_}.sdc
 
 # synthesis to final
 start=$(date +%s)
-if ! make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME=. \
-    finish > flow.log 2>&1; then
+echo "flow: $design at RATE $rate in $work"
+if ! SOPLAR_DESIGN=$design SOPLAR_RATE=$rate make -f "$flow_home/Makefile" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME=. finish > flow.log 2>&1; then
   tail -n 30 flow.log >&2
   fail "ORFS stopped, see $work/flow.log"
 fi
@@ -58,7 +72,7 @@ for corner in slow fast; do
   esac
   [ -f "$liberty" ] || fail "no Liberty at $liberty"
   if ! TIMING_CORNER=$corner TIMING_LIBERTY=$liberty TIMING_RC_SCALE=$scale \
-      TIMING_RESULTS=$results TIMING_DIR=timing TIMING_SDC="$root/flow/constraint.sdc" \
+      TIMING_RESULTS=$results TIMING_DIR=timing TIMING_SDC=$sdc \
       RCX_RULES=$flow_home/platforms/ihp-sg13g2/rcx_patterns.rules \
       openroad -no_init -no_splash -exit -threads 2 "$root/flow/slack.tcl" \
       > "timing/$corner.log" 2>&1; then

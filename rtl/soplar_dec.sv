@@ -1,5 +1,8 @@
-module soplar_dec #(
-  parameter int RATE = 20
+module soplar_dec
+  import soplar_crc_pkg::*;
+#(
+  parameter int RATE = 20,
+  parameter bit CRC  = 1'b0
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -7,7 +10,9 @@ module soplar_dec #(
   output logic data,
   output logic valid,
   output logic locked,
-  output logic miss
+  output logic miss,
+  output logic frame_done,
+  output logic frame_good
 );
 
   // interval windows in half clock periods
@@ -15,12 +20,14 @@ module soplar_dec #(
   // t units measures floor(t) or ceil(t). at RATE = 20 a real half bit (7.6 to 8.4 units with
   // 1% rate error and 0.5 ns jitter at each end) measures 7 to 9 and a bit (15.5 to 16.5)
   // measures 15 to 17, while a reflection 6 units (18.75 ns) or less behind measures 6 at most.
-  // at RATE = 40 the half bit is 4 units and the bit 8, too close to tell a reflection apart
+  // at RATE = 40 a real half bit (3.6 to 4.4 units) measures 3 to 5, so only a reflection less
+  // than 2 units (6.25 ns) behind is always dropped
   localparam int HALF_MIN   = (RATE == 40) ? 3 : 7;
   localparam int HALF_MAX   = (RATE == 40) ? 5 : 9;
   localparam int FULL_MIN   = (RATE == 40) ? 7 : 15;
   localparam int FULL_MAX   = (RATE == 40) ? 9 : 17;
-  localparam int FRAME_BITS = 32;
+  localparam int DATA_BITS  = 32;
+  localparam int FRAME_BITS = CRC ? DATA_BITS + 16 : DATA_BITS;
 
   localparam logic [4:0] SATURATE = 5'd31;
 
@@ -127,10 +134,14 @@ module soplar_dec #(
   logic [1:0] full_count, full_count_next;
   logic       boundary, boundary_next;
   logic       last_bit, last_bit_next;
-  logic [4:0] bit_count, bit_count_next;
+  logic [5:0] bit_count, bit_count_next;
+  logic [15:0] check, check_next;
+  logic       take;
   logic       emit;
   logic       bit_value;
   logic       lost;
+  logic       ended;
+  logic       passed;
 
   always_comb begin
     state_next      = state;
@@ -138,8 +149,9 @@ module soplar_dec #(
     boundary_next   = boundary;
     last_bit_next   = last_bit;
     bit_count_next  = bit_count;
+    check_next      = check;
     mid_event       = 1'b0;
-    emit            = 1'b0;
+    take            = 1'b0;
     bit_value       = last_bit;
     lost            = 1'b0;
 
@@ -168,27 +180,30 @@ module soplar_dec #(
         end else if (accept) begin
           if (!boundary && full) begin
             mid_event = 1'b1;
-            emit      = (state == PAYLOAD);
+            take      = (state == PAYLOAD);
             bit_value = ~last_bit;
           end else if (!boundary && half) begin
             boundary_next = 1'b1;
           end else if (boundary && half) begin
             mid_event     = 1'b1;
             boundary_next = 1'b0;
-            emit          = (state == PAYLOAD);
+            take          = (state == PAYLOAD);
             bit_value     = last_bit;
             if (state == PREAMBLE) begin
               state_next     = PAYLOAD;
               last_bit_next  = 1'b1;
               bit_count_next = '0;
+              check_next     = CRC_INIT;
             end
           end
         end
 
-        if (emit) begin
+        // the check bits run through the same register, which then holds zero
+        if (take) begin
           last_bit_next  = bit_value;
-          bit_count_next = bit_count + 5'd1;
-          if (bit_count == 5'(FRAME_BITS - 1)) state_next = HUNT;
+          bit_count_next = bit_count + 6'd1;
+          check_next     = crc16_next(check, bit_value);
+          if (bit_count == 6'(FRAME_BITS - 1)) state_next = HUNT;
         end
 
         if (state_next == HUNT) begin
@@ -197,11 +212,12 @@ module soplar_dec #(
         end
       end
 
-      default: begin
-        state_next = HUNT;
-      end
     endcase
   end
+
+  assign emit   = take && (bit_count < 6'(DATA_BITS));
+  assign ended  = (take && bit_count == 6'(FRAME_BITS - 1)) || (lost && state == PAYLOAD);
+  assign passed = take && bit_count == 6'(FRAME_BITS - 1) && (!CRC || check_next == 16'h0000);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -210,28 +226,35 @@ module soplar_dec #(
       boundary   <= 1'b0;
       last_bit   <= 1'b0;
       bit_count  <= '0;
+      check      <= CRC_INIT;
     end else begin
       state      <= state_next;
       full_count <= full_count_next;
       boundary   <= boundary_next;
       last_bit   <= last_bit_next;
       bit_count  <= bit_count_next;
+      check      <= check_next;
     end
   end
 
   // outputs
-  // locked stays asserted through the valid cycle of the last bit of a frame
+  // locked stays asserted through the cycle that ends a frame; a miss after the start of the
+  // data ends the frame too, as a bad one
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      data   <= 1'b0;
-      valid  <= 1'b0;
-      locked <= 1'b0;
-      miss   <= 1'b0;
+      data       <= 1'b0;
+      valid      <= 1'b0;
+      locked     <= 1'b0;
+      miss       <= 1'b0;
+      frame_done <= 1'b0;
+      frame_good <= 1'b0;
     end else begin
       if (emit) data <= bit_value;
-      valid  <= emit;
-      locked <= (state_next != HUNT) || emit;
-      miss   <= lost;
+      valid      <= emit;
+      locked     <= (state_next != HUNT) || take;
+      miss       <= lost;
+      frame_done <= ended;
+      frame_good <= passed;
     end
   end
 

@@ -6,24 +6,28 @@
 // only quantises when inputs are seen.
 
 // d_cosim maps the first node of each port list to the msb, so the deck lists
-// [clk rst_n pulse] and [data valid locked miss] in this order
+// [clk rst_n pulse] and [data valid locked miss frame_done frame_good] in this order
 module soplar_dec_cosim #(
-  parameter int RATE = 20
+  parameter int RATE = 20,
+  parameter bit CRC  = 1'b0
 ) (
   input  logic [2:0] din,
-  output logic [3:0] dout
+  output logic [5:0] dout
 );
 
   soplar_dec #(
-    .RATE(RATE)
+    .RATE(RATE),
+    .CRC (CRC)
   ) decoder (
-    .clk   (din[2]),
-    .rst_n (din[1]),
-    .pulse (din[0]),
-    .data  (dout[3]),
-    .valid (dout[2]),
-    .locked(dout[1]),
-    .miss  (dout[0])
+    .clk       (din[2]),
+    .rst_n     (din[1]),
+    .pulse     (din[0]),
+    .data      (dout[5]),
+    .valid     (dout[4]),
+    .locked    (dout[3]),
+    .miss      (dout[2]),
+    .frame_done(dout[1]),
+    .frame_good(dout[0])
   );
 
 endmodule

@@ -1,106 +1,16 @@
 """Link runs at a set pulse amplitude: the 30 mV link, and the 1 mV bisection of the least
-error-free amplitude on 32-bit bursts."""
+error-free amplitude on 32-bit bursts against the model's prediction."""
 
 import argparse
 import sys
-from pathlib import Path
 
-from soplar import measure, model
-from soplar.spice import ROOT, RunError, environment, preamble, printed, simulate
-
-CALIBRATION_OHM = (1e-3, 200.0)
-PREAMBLE_STOP_S = 700e-9
+from soplar import bursts, corner, measure, model
+from soplar.bracket import least_passing
+from soplar.spice import RunError, environment
 
 BRACKET_V = 2e-3
 RESOLUTION_V = 1e-3
 WIDENINGS = 4
-
-
-def deck(env, ratt, decode, stop_s, data_name):
-    includes = ["cells/soplar_rx.spice", "benches/ladder.spice",
-                "benches/burst.spice", "build/stim/link20.spice"]
-    lines = preamble(env, f"amplitude run, ratt {ratt:.3f} ohm", includes)
-    lines += [f".param ratt={ratt:.4f}",
-              "vsup src_set 0 dc {vdd}"]
-    if decode:
-        lines += [f'.include "{ROOT / "benches/decoder.spice"}"',
-                  f'.model dec d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/soplar_dec.vvp"}"] delay=1e-12',
-                  "xdec rx_buf data valid locked miss soplar_bench_dec"]
-    if decode:
-        saved = "v(pin) v(data) v(valid) v(miss) v(locked) v(rx_near)"
-    elif data_name:
-        saved = "v(pin) v(xrx.xcore.outp) v(xrx.xcore.outn) v(rx_near)"
-    else:
-        saved = "v(pin)"
-    lines += [".control",
-              f"save {saved}",
-              f"tran 50p {stop_s * 1e9:.0f}n 0 50p",
-              "meas tran cal_idle avg v(pin) from=150n to=220n",
-              f"meas tran cal_low min v(pin) from=220n to={stop_s * 1e9:.0f}n",
-              "let depth_v = cal_idle - cal_low",
-              "print depth_v"]
-    if decode:
-        lines += ["set wr_singlescale", "set wr_vecnames",
-                  "let data = v(data)", "let valid = v(valid)", "let miss = v(miss)", "let locked = v(locked)",
-                  "let rx_out = v(rx_near)", f"wrdata {data_name} data valid miss locked rx_out"]
-    elif data_name:
-        # the pin, the Schmitt trigger's input and the receiver output, without the decoder
-        lines += ["set wr_singlescale", "set wr_vecnames",
-                  "let pin = v(pin)", "let diff = v(xrx.xcore.outp) - v(xrx.xcore.outn)", "let rx_out = v(rx_near)",
-                  f"wrdata {data_name} pin diff rx_out"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def pin_depth(env, text, name):
-    return printed(simulate(env, text, name), "depth_v", name)
-
-
-class Attenuator:
-    """Pin depth against the far sink's series resistance, depth = k / (r0 + ratt). Two short
-    runs without the decoder fit r0; k follows the latest run, so that a burst's deepest dip,
-    which overlapping pulses make a little deeper than a lone pulse, steers the next one."""
-
-    def __init__(self, env):
-        points = [(ratt, pin_depth(env, deck(env, ratt, False, 320e-9, None), f"cal_{index}"))
-                  for index, ratt in enumerate(CALIBRATION_OHM)]
-        (ratt_a, depth_a), (ratt_b, depth_b) = points
-        if abs(depth_a - depth_b) < 1e-6:
-            raise RunError(f"the pin depth does not move with ratt: {points}")
-        self.r0 = (depth_b * ratt_b - depth_a * ratt_a) / (depth_a - depth_b)
-        self.record(ratt_b, depth_b)
-
-    def record(self, ratt, depth):
-        self.k = depth * (self.r0 + ratt)
-
-    def refine(self, env, target):
-        """One run without the decoder through the preamble and the first data bits, whose
-        deepest dip, with the overlap of the first half-bit pulses, steers the first burst."""
-        ratt = self.resistance(target)
-        self.record(ratt, pin_depth(env, deck(env, ratt, False, PREAMBLE_STOP_S, None), "cal_frame"))
-
-    def resistance(self, target):
-        ratt = self.k / target - self.r0
-        if ratt < 0:
-            raise RunError(f"{target * 1e3:.1f} mV is above the transmitter's full amplitude")
-        return ratt
-
-
-def link_at(env, attenuator, target, tag, tolerance=None, tries=3):
-    """Errors of a 32-bit burst at about the target depth; returns the deepest dip that the pin
-    saw in the burst. With a tolerance, the burst is repeated (up to the given count) with the
-    resistance refitted until its depth lies within the tolerance of the target."""
-    for attempt in range(tries if tolerance else 1):
-        ratt = attenuator.resistance(target)
-        name = f"burst_{tag}_{attempt}"
-        depth = pin_depth(env, deck(env, ratt, True, 2400e-9, f"{name}.dat"), name)
-        attenuator.record(ratt, depth)
-        if tolerance is None or abs(depth - target) <= tolerance:
-            break
-    else:
-        raise RunError(f"no burst came within {tolerance * 1e3:.1f} mV of {target * 1e3:.1f} mV in {tries} runs")
-    errors = measure.frame_errors(Path(env["SIGNOFF_DIR"]) / f"{name}.dat", 20, float(env["SIGNOFF_VDD"]) / 2)
-    return depth, errors["errors"]
 
 
 def bisect(env, start, attenuator):
@@ -109,12 +19,12 @@ def bisect(env, start, attenuator):
     runs = []
 
     def passes(target):
-        depth, errors = link_at(env, attenuator, target, f"{len(runs)}")
+        depth, errors = bursts.link_at(env, attenuator, target, f"{len(runs)}")
         runs.append((depth, errors))
         return depth, errors == 0
 
     try:
-        least = model.least_passing(passes, start, BRACKET_V, RESOLUTION_V, WIDENINGS)
+        least = least_passing(passes, start, BRACKET_V, RESOLUTION_V, WIDENINGS)
     except ValueError as error:
         raise RunError(f"{error}: {runs}") from None
     return least, runs
@@ -126,16 +36,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         env = environment()
+        attenuator = bursts.Attenuator(env)
         if args.run == "link30":
-            attenuator = Attenuator(env)
             attenuator.refine(env, 30e-3)
-            depth, errors = link_at(env, attenuator, 30e-3, "30mv", tolerance=0.5e-3)
+            depth, errors = bursts.link_at(env, attenuator, 30e-3, "30mv", tolerance=0.5e-3)
             print(f"pulse_mv = {depth * 1e3:.3f}")
             print(f"errors = {errors}")
         else:
             # the bracket starts from the model's prediction, so that about four bursts reach 1 mV
-            attenuator = Attenuator(env)
-            p, _ = model.parameters_at_corner(env, samples=False, attenuator=attenuator)
+            p, _ = corner.parameters_at_corner(env, samples=False, attenuator=attenuator)
             predicted = model.least_error_free_amplitude(p)
             least, runs = bisect(env, predicted, attenuator)
             print(f"min_amp_model_mv = {predicted * 1e3:.3f}")

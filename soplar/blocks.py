@@ -1,14 +1,15 @@
-"""Block runs that give the link model its parameters at one corner: the thresholds search, the
-retention of the frame's pulses through the chain, .noise of the receiver, and fixed-seed
-mismatch samples of the receiver's idle level and the Schmitt trigger's threshold."""
+"""Block runs that give the link model its parameters at one corner: the retention of the frame's
+pulses through the chain, .noise of the receiver, the reflection bench with the Schmitt
+trigger's input, and fixed-seed mismatch samples of the receiver's idle level and the Schmitt
+trigger's threshold."""
 
 import math
 import re
 import statistics
 from pathlib import Path
 
-from soplar import amplitude, measure, thresholds
-from soplar.spice import RunError, preamble, printed, simulate
+from soplar import bursts, measure, stimulus, thresholds
+from soplar.spice import ROOT, RunError, preamble, printed, simulate
 
 # retention run: the preamble and the first data bits, below the receiver's threshold
 RETENTION_SHARE = 0.7
@@ -18,13 +19,20 @@ PULSE_WINDOW_S = (-2e-9, 15e-9)
 # noise band of the receiver
 NOISE_BAND_HZ = (1e6, 1e9)
 NOISE_POINTS_PER_DECADE = 20
+SCHMITT_INPUT = ("xrx.xcore.outp", "xrx.xcore.outn")
+SCHMITT_PAIR = ("xrx.xcore.xst_left", "xrx.xcore.xst_right")
 
-# mismatch samples
-OFFSET_SEEDS = tuple(range(101, 117))
+# the same seeds as signoff's mismatch samples, which the utp_pin_sigma row reads
+OFFSET_SEEDS = tuple(range(1, 21))
 # a quarter of the thresholds bench's triangle: the trigger's lag then shifts every sample's
 # threshold alike, by about 2 mV at its input, and leaves the spread
 SAMPLE_TRIANGLE_S = (0.25e-6, 0.75e-6, 1.25e-6)
 IDLE_FROM_S, IDLE_TO_S = 60e-9, 120e-9
+
+# reflection bench and its listening node
+REFLECTION_DECK = "benches/reflection.sp"
+REFLECTION_NODE = "xmid"
+REFLECTION_OUTPUT = "rx_mid"
 
 RESISTOR_MODELS = ("rhigh", "rppd")
 SUBCIRCUIT_PATH = {"soplar_core": "xrx.xcore", "soplar_ext": "xrx.xcore.xext", "soplar_st": "xrx.xcore.xst",
@@ -35,7 +43,7 @@ def retention(env, chain_gain, utp_pin, attenuator):
     """Least chain response of the frame's pulses, from the far transmitter through the
     ladder, per volt of the burst's deepest dip and per unit of the lone pulse's chain gain."""
     ratt = attenuator.resistance(RETENTION_SHARE * utp_pin)
-    simulate(env, amplitude.deck(env, ratt, False, amplitude.PREAMBLE_STOP_S, "retention.dat"), "retention")
+    simulate(env, bursts.deck(env, ratt, False, bursts.PREAMBLE_STOP_S, "retention.dat"), "retention")
     wave = measure.read_waveform(Path(env["SIGNOFF_DIR"]) / "retention.dat", ["pin", "diff", "rx_out"])
     found = frame_retention(wave, chain_gain, float(env["SIGNOFF_VDD"]) / 2)
     attenuator.record(ratt, found[2])
@@ -66,20 +74,88 @@ def frame_retention(wave, chain_gain, threshold):
     return min(responses) / (depth * chain_gain), len(responses), depth
 
 
+# noise
+
 def noise_deck(env):
-    lines = preamble(env, "receiver noise at idle", ["cells/soplar_rx.spice"])
+    """Two .noise runs at idle, at the Schmitt trigger's input and at its pair outputs, and an
+    AC run of the trigger's gain from its input to its pair outputs, driven by a current probe
+    across its input that is open in the other runs."""
+    inp, inn = SCHMITT_INPUT
+    left, right = SCHMITT_PAIR
     low, high = NOISE_BAND_HZ
+    sweep = f"dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}"
+    lines = preamble(env, "receiver noise at idle", ["cells/soplar_rx.spice"])
     # ngspice's default solver, named so that no start-up file can swap in KLU, which breaks .noise
     lines += [".options sparse",
               "vsrc src 0 dc {vdd} ac 1",
               *thresholds.RECEIVER,
+              f"iprobe {inn} {inp} dc 0 ac 0",
               ".control",
-              f"noise v(xrx.xcore.outp,xrx.xcore.outn) vsrc dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g} 1",
-              "setplot noise2",
+              "alter vsrc acmag=0",
+              "alter iprobe acmag=1",
+              f"ac {sweep}",
+              f"let pair_gain = mag(v({left}) - v({right})) / mag(v({inp}) - v({inn}))",
+              "alter vsrc acmag=1",
+              "alter iprobe acmag=0",
+              f"noise v({inp},{inn}) vsrc {sweep} 1",
+              "let input_noise = onoise_total",
+              "print input_noise",
+              f"noise v({left},{right}) vsrc {sweep} 1",
               "print all",
+              # each .noise run makes two plots, so the second run's spectrum is noise3
+              "setplot noise3",
+              "let referred = onoise_spectrum / ac1.pair_gain",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata noise.dat referred",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path):
+    """Frequency and density columns that wrdata wrote."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"{path}: {error}") from None
+    if not lines or [name.lower() for name in lines[0].split()] != ["frequency", "referred"]:
+        raise RunError(f"{path}: no frequency and referred columns")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            frequency, density = (float(word) for word in line.split())
+        except ValueError:
+            raise RunError(f"{path}:{number}: unreadable row '{line.strip()[:60]}'") from None
+        if not (math.isfinite(frequency) and math.isfinite(density)):
+            raise RunError(f"{path}:{number}: value is not finite")
+        rows.append((frequency, density))
+    if len(rows) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise RunError(f"{path}: fewer than two points or frequencies out of order")
+    return rows
+
+
+def integrated_noise(rows):
+    """Rms of a noise density over its frequencies, trapezoids on the power density."""
+    power = sum((later[0] - earlier[0]) * (earlier[1] ** 2 + later[1] ** 2) / 2 for earlier, later in zip(rows, rows[1:]))
+    return math.sqrt(power)
+
+
+def receiver_noise(env):
+    """Differential noise at the Schmitt trigger's input in V rms, with and without the
+    trigger's own pair, and the share from the rhigh and rppd resistors at the pair outputs.
+    The pair's noise is referred to the trigger's input by dividing the density at the pair
+    outputs by the trigger's gain at each frequency, then integrating. The extractor and
+    trigger are clocked by the signal itself, so .noise at the idle point is an estimate of
+    their noise in operation."""
+    log = simulate(env, noise_deck(env), "noise")
+    without_pair = printed(log, "input_noise", "noise")
+    with_pair = integrated_noise(read_spectrum(Path(env["SIGNOFF_DIR"]) / "noise.dat"))
+    contributions = {name: float(value) for name, value in
+                     re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M)
+                     if not name.endswith(("_thermal", "_1overf", "_flicker"))}
+    return with_pair, without_pair, resistor_noise(contributions, resistor_paths(env["SIGNOFF_NETLIST"]))
 
 
 def resistor_paths(netlist):
@@ -101,18 +177,6 @@ def resistor_paths(netlist):
     return paths
 
 
-def receiver_noise(env):
-    """Integrated differential noise at the Schmitt trigger's input, in V rms, and the share
-    of it from the rhigh and rppd resistors. The extractor and trigger are clocked by the
-    signal itself, so .noise at the idle point is an estimate of their noise in operation."""
-    log = simulate(env, noise_deck(env), "noise")
-    total = printed(log, "onoise_total", "noise")
-    contributions = {name: float(value) for name, value in
-                     re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M)
-                     if not name.endswith(("_thermal", "_1overf", "_flicker"))}
-    return total, resistor_noise(contributions, resistor_paths(env["SIGNOFF_NETLIST"]))
-
-
 def resistor_noise(contributions, paths):
     """Root-sum-square noise of every rhigh and of every rppd, from .noise's totals by device.
     A device inside a resistor's subcircuit is named NAME.PATH.DEVICE, with NAME one letter."""
@@ -128,6 +192,82 @@ def resistor_noise(contributions, paths):
     return by_model
 
 
+# reflection bench
+
+def reflection_deck(env):
+    """The reflection bench's circuit, with the Schmitt trigger's input of its listening node
+    written beside the output."""
+    text = (ROOT / REFLECTION_DECK).read_text()
+    head, found, tail = text.partition("\n.control")
+    tran = next((line.strip() for line in tail.splitlines() if line.strip().lower().startswith("tran ")), None)
+    if not found or tran is None:
+        raise RunError(f"{REFLECTION_DECK}: no control block with a transient")
+    includes, body = [], []
+    for line in head.splitlines()[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            includes.append(words[1].strip("\"'"))
+        else:
+            body.append(line)
+    if not any(line.split()[:1] == [REFLECTION_NODE] for line in body):
+        raise RunError(f"{REFLECTION_DECK}: no listening node {REFLECTION_NODE}")
+    inp, inn = (f"{REFLECTION_NODE}.{node}" for node in SCHMITT_INPUT)
+    lines = preamble(env, "reflection bench with the schmitt trigger's input", includes)
+    lines += [*body,
+              ".control",
+              f"save v({REFLECTION_OUTPUT}) v({inp}) v({inn})",
+              tran,
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"let rx_out = v({REFLECTION_OUTPUT})",
+              f"let diff = v({inp}) - v({inn})",
+              "wrdata reflection.dat rx_out diff",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def falling_slew(time, signal, level, start, end):
+    """Fall rate of the signal through the level at its last such crossing within the window."""
+    slew = None
+    for index in range(1, len(time)):
+        if start <= time[index] <= end and signal[index - 1] > level >= signal[index]:
+            slew = (signal[index - 1] - signal[index]) / (time[index] - time[index - 1])
+    return slew
+
+
+def release_timing(wave, edges, catch, threshold, lower):
+    """Worst release of the output after an edge (before the next caught rise), the least
+    lag from an edge to its output rise, the fall rate of the Schmitt trigger's input through
+    its lower threshold before that release, and the count of lost pulses."""
+    time, output, diff = wave["time"], wave["rx_out"], wave["diff"]
+    missed, releases = measure.reflection_pulses(time, output, edges, catch, threshold)
+    if not releases:
+        raise RunError("no pulse of the reflection run is followed by a caught one")
+    release = max(releases)
+    rises = measure.crossings(time, output, threshold, +1)
+    lags = [rise - edge for edge in edges for rise in rises if edge <= rise <= edge + catch]
+    if not lags:
+        raise RunError("no output rise follows an edge in the reflection run")
+    falls = measure.crossings(time, output, threshold, -1)
+    edge, fall = min(((edge, fall) for edge in edges for fall in falls),
+                     key=lambda pair: abs(pair[1] - pair[0] - release))
+    slew = falling_slew(time, diff, lower, edge, fall)
+    if slew is None or slew <= 0:
+        raise RunError(f"the Schmitt trigger's input does not fall through {lower * 1e3:.1f} mV "
+                       f"between the edge at {edge * 1e9:.1f} ns and the release")
+    return {"release": release, "rise_lag": min(lags), "release_slew": slew, "missed": missed}
+
+
+def reflection_timing(env, lower):
+    simulate(env, reflection_deck(env), "reflection")
+    wave = measure.read_waveform(Path(env["SIGNOFF_DIR"]) / "reflection.dat", ["rx_out", "diff"])
+    return release_timing(wave, stimulus.REFLECTION_EDGES, stimulus.REFLECTION_CATCH_S,
+                          float(env["SIGNOFF_VDD"]) / 2, lower)
+
+
+# mismatch samples
+
 def mismatch_header(header, seed):
     """The corner's header with the kit's mismatch libraries and another seed."""
     text = Path(header).read_text()
@@ -136,6 +276,13 @@ def mismatch_header(header, seed):
     if seeds != 1 or "_mismatch" not in text:
         raise RunError(f"{header}: no seed or corner library to draw mismatch from")
     return text
+
+
+def sample_environment(env, seed):
+    """The run environment of one mismatch sample, with its own header in the run folder."""
+    header = Path(env["SIGNOFF_DIR"]) / f"mismatch_{seed}.spice"
+    header.write_text(mismatch_header(env["SIGNOFF_HEADER"], seed))
+    return dict(env, SIGNOFF_HEADER=str(header))
 
 
 def idle_deck(env):
@@ -156,22 +303,19 @@ def idle_deck(env):
     return "\n".join(lines) + "\n"
 
 
-def offset_samples(env, chain_gain, seeds=OFFSET_SEEDS):
-    """Pin-referred shift of the upper threshold on each fixed-seed sample: the Schmitt
+def offset_shift(sample, chain_gain, seed):
+    """Pin-referred shift of the upper threshold on one fixed-seed sample: the Schmitt
     trigger's static threshold less the idle level at its input, over the chain gain. The two
     blocks are drawn in separate runs, as their devices share no mismatch."""
-    folder = Path(env["SIGNOFF_DIR"])
-    shifts = []
-    for seed in seeds:
-        header = folder / f"mismatch_{seed}.spice"
-        header.write_text(mismatch_header(env["SIGNOFF_HEADER"], seed))
-        sample = dict(env, SIGNOFF_HEADER=str(header))
-        log = simulate(sample, idle_deck(sample), f"idle_{seed}")
-        if printed(log, "idle_out", f"idle_{seed}") > float(env["SIGNOFF_VDD"]) / 2:
-            raise RunError(f"mismatch sample {seed}: the receiver output is high at idle")
-        idle = printed(log, "idle_diff", f"idle_{seed}")
-        common = printed(log, "idle_common", f"idle_{seed}")
-        log = simulate(sample, thresholds.schmitt_deck(sample, common, SAMPLE_TRIANGLE_S), f"schmitt_{seed}")
-        st_utp = printed(log, "st_utp", f"schmitt_{seed}")
-        shifts.append((st_utp - idle) / chain_gain)
+    log = simulate(sample, idle_deck(sample), f"idle_{seed}")
+    if printed(log, "idle_out", f"idle_{seed}") > float(sample["SIGNOFF_VDD"]) / 2:
+        raise RunError(f"mismatch sample {seed}: the receiver output is high at idle")
+    idle = printed(log, "idle_diff", f"idle_{seed}")
+    common = printed(log, "idle_common", f"idle_{seed}")
+    log = simulate(sample, thresholds.schmitt_deck(sample, common, SAMPLE_TRIANGLE_S), f"schmitt_{seed}")
+    return (printed(log, "st_utp", f"schmitt_{seed}") - idle) / chain_gain
+
+
+def offset_samples(env, chain_gain, seeds=OFFSET_SEEDS):
+    shifts = [offset_shift(sample_environment(env, seed), chain_gain, seed) for seed in seeds]
     return shifts, statistics.stdev(shifts)

@@ -1,6 +1,7 @@
-"""Icarus runs of the decoder: the self-checking bench against its reference model, and the reset
-test. Each run compiles its bench with the RTL, simulates it, echoes what the simulator printed
-and prints its figure again; a run whose figure is missing or unreadable fails."""
+"""Icarus runs of the logic: the decoder's self-checking bench against its reference model, the
+encoder's frame-level bench, and a reset test of each. Each run compiles its RTL and bench,
+simulates them, echoes what the simulator printed and prints its figure again; a run whose figure
+is missing or unreadable fails."""
 
 import argparse
 import os
@@ -11,19 +12,25 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 
-RTL = ["rtl/soplar_dec.sv"]
+# the CRC package goes first, since Icarus must read a package before the files that import it
+DECODER = ["rtl/soplar_crc.sv", "rtl/soplar_dec.sv"]
+ENCODER = ["rtl/soplar_crc.sv", "rtl/soplar_enc.sv"]
 
-# cases that the bench runs and reports but does not count, one name first on each line
+# cases that the decoder bench runs and reports but does not count, one name first on each line
 LISTED = "tb/known_misses.txt"
 
 RUNS = {
-    "bench": {"top": "soplar_dec_tb", "files": ["tb/soplar_dec_ref.sv", "tb/soplar_dec_tb.sv"],
-              "figure": "failures"},
-    "reset": {"top": "soplar_dec_reset_tb", "files": ["tb/soplar_dec_reset_tb.sv"],
-              "figure": "unknown_outputs"},
+    "bench": {"top": "soplar_dec_tb", "rtl": DECODER,
+              "files": ["tb/soplar_dec_ref.sv", "tb/soplar_dec_tb.sv"], "figure": "failures"},
+    "reset": {"top": "soplar_dec_reset_tb", "rtl": DECODER,
+              "files": ["tb/soplar_dec_reset_tb.sv"], "figure": "unknown_outputs"},
+    "enc_bench": {"top": "soplar_enc_tb", "rtl": ENCODER,
+                  "files": ["tb/soplar_enc_tb.sv"], "figure": "failures"},
+    "enc_reset": {"top": "soplar_enc_reset_tb", "rtl": ENCODER,
+                  "files": ["tb/soplar_enc_reset_tb.sv"], "figure": "unknown_outputs"},
 }
 
-# the bench takes about 13 s on one core
+# the decoder bench takes about 40 s on one core, the encoder bench about 1 s
 TIMEOUT_S = 600
 
 ERROR_LINE = re.compile(r"^\s*(VVP ERROR|ERROR|FATAL|Error)\b", re.M)
@@ -35,7 +42,7 @@ class RunError(Exception):
 
 def run_folder(name):
     """$SIGNOFF_DIR under signoff, else a folder of build/rtl."""
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / name)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -52,7 +59,7 @@ def tool(command, folder, what):
 
 def compile_bench(run, name, folder):
     image = folder / f"{name}.vvp"
-    sources = [str(ROOT / path) for path in run["files"] + RTL]
+    sources = [str(ROOT / path) for path in run["rtl"] + run["files"]]
     done = tool(["iverilog", "-g2012", "-s", run["top"], "-o", str(image), *sources], folder, "iverilog")
     (folder / f"{name}.compile.log").write_text(done.stdout + done.stderr)
     if done.returncode or not image.exists():

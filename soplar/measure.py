@@ -172,7 +172,7 @@ def run_folder():
     return Path(value)
 
 
-LINK_COLUMNS = ["data", "valid", "miss", "locked", "rx_out"]
+LINK_COLUMNS = ["data", "valid", "miss", "locked", "rx_out", "frame_done", "frame_good"]
 
 # a rise closer than this share of a half bit behind the one before is a false pulse, since real
 # pulses come a half bit apart at the closest, less the transmitter's clock error and jitter
@@ -229,6 +229,33 @@ def link_figures(rate):
     figures["longest_pulse_ns"] = longest_pulse(wave["time"], wave["rx_out"], threshold, *window) * 1e9
     spacing = FALSE_PULSE_SHARE * stimulus.bit_period(rate) / 2
     figures["false_pulse_lag_ns"] = latest_false_pulse(wave["time"], wave["rx_out"], threshold, *window, spacing) * 1e9
+    return figures
+
+
+# frame_good and frame_done change on the same clock edge, so frame_good is read a little later
+GOOD_READ_S = 1e-9
+
+
+def frame_ends(time, done, good, threshold, start, end):
+    """Frame ends in the window, and how many of them were good."""
+    require_cover(time, start, end, "frame")
+    ends = [when for when in crossings(time, done, threshold, +1) if start <= when <= end]
+    return len(ends), sum(value_at(time, good, when + GOOD_READ_S) > threshold for when in ends)
+
+
+def crc_frame_figures():
+    """The CRC frame from the encoder: its data bits, miss flags, and exactly one frame end,
+    a good one, each counting as an error when wrong."""
+    path = run_folder() / "link_crc.dat"
+    wave, threshold = read_waveform(path, LINK_COLUMNS), vdd_level() / 2
+    sent = [(stimulus.CRC_WORD >> (31 - index)) & 1 for index in range(32)]
+    start = stimulus.CRC_FRAME_START_S
+    end = start + stimulus.CRC_FRAME_BITS * stimulus.bit_period(20) + stimulus.FRAME_TAIL_S
+    figures = count_errors(wave, sent, start, end, threshold)
+    ends, good = frame_ends(wave["time"], wave["frame_done"], wave["frame_good"], threshold, start, end)
+    figures["frame_ends"] = ends
+    figures["good_frames"] = good
+    figures["errors"] += abs(ends - 1) + (ends - good)
     return figures
 
 
@@ -293,7 +320,8 @@ def show_frame(path, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["link20", "link40", "droop", "ripple", "startup", "delay", "reflection", "frame"])
+    parser.add_argument("bench", choices=["link20", "link40", "link_crc", "droop", "ripple", "startup", "delay",
+                                          "reflection", "frame"])
     parser.add_argument("file", nargs="?", type=Path, help="waveform of a link run (frame only)")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
@@ -303,7 +331,9 @@ def main(argv=None):
                 raise WaveformError("frame needs the waveform file of a link run")
             show_frame(args.file, args.vdd)
             return 0
-        if args.bench.startswith("link"):
+        if args.bench == "link_crc":
+            figures = crc_frame_figures()
+        elif args.bench.startswith("link"):
             figures = link_figures(int(args.bench[4:]))
         elif args.bench == "delay":
             figures = delay_figures()

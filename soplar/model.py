@@ -1,20 +1,22 @@
-"""Link model of the receiver: the bit error rate of 20 Mb/s Manchester pulses from the eye
-margin at the pin, and the least error-free amplitude, with parameters from block runs at the
-same corner (soplar/blocks.py).
+"""Link model of the receiver: the bit and frame error rates of 20 Mb/s Manchester pulses from
+the eye margin at the pin and from the release before the next pulse, and the least error-free
+amplitude, over a record of parameters that soplar/corner.py gathers from block runs.
 
 Voltages are in volts, referred to the receiver's supply pin unless named otherwise."""
 
-import argparse
 import json
 import math
-import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
+from soplar.bracket import least_passing
+
 BIT_RATE = 20e6
+HALF_BIT_S = 0.5 / BIT_RATE
 PULSES_PER_BIT = 2          # a repeated Manchester bit carries a boundary and a mid-bit pulse
 OFFSET_SIGMAS = 3           # the untrimmed offset of a receiver at the edge of the spread
-BURST_BITS = 40             # preamble and 32 data bits
+FRAME_BITS = 40             # preamble and 32 data bits
+CRC_FRAME_BITS = 56         # the same with a CRC-16
 BURST_ERROR_FREE = 0.5      # a burst counts as error-free while its error probability is below this
 SPECIFIED_AMPLITUDE = 40e-3
 
@@ -31,8 +33,20 @@ class Parameters:
     ltp_pin: float          # level at the pin below which the trigger re-arms (V)
     hysteresis: float       # Schmitt trigger's static hysteresis at its own input (V)
     offset_sigma: float     # spread of the pin-referred threshold over mismatch samples (V)
-    noise: float            # pin-referred rms noise, estimated from .noise (V)
+    noise: float            # pin-referred rms noise, Schmitt trigger's pair included (V)
     noise_band: float       # upper edge of the noise band (Hz)
+    release: float          # latest output fall after a pulse's edge, before the next rise (s)
+    rise_lag: float         # least delay from an edge to the output's rise in the same run (s)
+    release_slew: float     # fall rate of the trigger's input through its lower threshold there (V/s)
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"parameter {field.name} is not a finite number: {value!r}")
+        for name in ("chain_gain", "noise", "noise_band", "release_slew"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"parameter {name} must be positive: {getattr(self, name)!r}")
 
 
 # signal path
@@ -63,20 +77,33 @@ def rearm_margin_v(p, offset_v):
     return p.ltp_pin - offset_v
 
 
+def timing_margin_s(p):
+    """A pulse half a bit after another is lost when the output is still high from the first
+    (or from its reflection) at the moment the second would raise it:
+    margin = half bit + rise lag - release."""
+    return HALF_BIT_S + p.rise_lag - p.release
+
+
+def timing_sigma_s(p):
+    """Noise at the trigger's input over its input's fall rate at the release crossing."""
+    return p.noise * p.chain_gain / p.release_slew
+
+
 # error rates, as log10 of a probability
 
-def log10_tail(margin_v, noise_v):
+def log10_tail(margin, noise):
     """Gaussian tail Q(margin / noise). Past 30 sigma erfc loses its digits, so the
     asymptotic series takes over."""
-    x = margin_v / noise_v
+    x = margin / noise
     if x < 30:
         return math.log10(0.5 * math.erfc(x / math.sqrt(2)))
     return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log1p(-1 / x ** 2 + 3 / x ** 4)) / math.log(10)
 
 
 def log10_sum(*terms):
+    """A sum of probabilities, clamped at 1, since the terms are union bounds."""
     top = max(terms)
-    return top + math.log10(sum(10 ** (term - top) for term in terms))
+    return min(0.0, top + math.log10(sum(10 ** (term - top) for term in terms)))
 
 
 def noise_looks_per_bit(p):
@@ -96,47 +123,52 @@ def log10_stuck(p, offset_v):
     return log10_tail(rearm_margin_v(p, offset_v), p.noise)
 
 
-def log10_ber(amplitude_v, p, offset_v=None):
+def log10_late(p):
+    return log10_tail(timing_margin_s(p), timing_sigma_s(p))
+
+
+def eye_terms(amplitude_v, p, offset_v):
+    per_pulse = math.log10(PULSES_PER_BIT)
+    return [per_pulse + log10_missed_pulse(amplitude_v, p, offset_v),
+            per_pulse + log10_stuck(p, offset_v),
+            math.log10(noise_looks_per_bit(p)) + log10_false_pulse(p, offset_v)]
+
+
+def log10_timing(p):
+    """Per bit: either pulse of a repeated bit meets the output still high."""
+    return log10_sum(math.log10(PULSES_PER_BIT) + log10_late(p))
+
+
+def log10_ber_eye(amplitude_v, p, offset_v=None):
     """Per bit: a missed or stuck pulse on either of its pulses, or a false pulse anywhere in it."""
     if offset_v is None:
         offset_v = untrimmed_offset_v(p)
-    return log10_sum(math.log10(PULSES_PER_BIT) + log10_missed_pulse(amplitude_v, p, offset_v),
-                     math.log10(PULSES_PER_BIT) + log10_stuck(p, offset_v),
-                     math.log10(noise_looks_per_bit(p)) + log10_false_pulse(p, offset_v))
+    return log10_sum(*eye_terms(amplitude_v, p, offset_v))
+
+
+def log10_ber(amplitude_v, p, offset_v=None):
+    if offset_v is None:
+        offset_v = untrimmed_offset_v(p)
+    return log10_sum(*eye_terms(amplitude_v, p, offset_v), log10_timing(p))
+
+
+def log10_frame_error(log10_bit, bits):
+    """A frame fails on its first error, since a lost boundary pulse inverts every bit after
+    it: 1 - (1 - ber)^bits. Below 1e-300 the rate no longer fits a float, and bits * ber is
+    exact to the digits printed."""
+    if log10_bit < -300:
+        return log10_bit + math.log10(bits)
+    rate = 10 ** log10_bit
+    if rate >= 1:
+        return 0.0
+    return math.log10(-math.expm1(bits * math.log1p(-rate)))
 
 
 def burst_error_free(amplitude_v, p, offset_v=0.0):
     """The simulated burst has the nominal circuit, so its offset is the systematic one that
-    the thresholds already hold."""
-    log10_bit = log10_ber(amplitude_v, p, offset_v)
-    burst = -math.expm1(BURST_BITS * math.log1p(-min(10 ** log10_bit, 1 - 1e-16)))
-    return burst < BURST_ERROR_FREE
-
-
-def least_passing(passes, start, bracket, resolution, widenings):
-    """Least level that passes, to the resolution. passes(level) returns the level that was
-    reached and whether it passed. The bracket starts about the start level and widens while
-    both ends agree."""
-    low, low_ok = passes(start - bracket)
-    high, high_ok = passes(start + bracket)
-    for _ in range(widenings):
-        if low_ok and high_ok:
-            high = low
-            low, low_ok = passes(high - 2 * bracket)
-        elif not low_ok and not high_ok:
-            low = high
-            high, high_ok = passes(low + 2 * bracket)
-        else:
-            break
-    if low_ok or not high_ok:
-        raise ValueError(f"no bracket after {widenings} widenings from {start * 1e3:.1f} mV")
-    while high - low > resolution:
-        level, ok = passes((high + low) / 2)
-        if ok:
-            high = level
-        else:
-            low = level
-    return high
+    the thresholds already hold. It is received at the source end, where no reflection holds
+    the output high, so the eye terms alone apply."""
+    return log10_frame_error(log10_ber_eye(amplitude_v, p, offset_v), FRAME_BITS) < math.log10(BURST_ERROR_FREE)
 
 
 def least_error_free_amplitude(p):
@@ -153,8 +185,17 @@ def least_error_free_amplitude(p):
 
 def figures(p):
     offset = untrimmed_offset_v(p)
-    return {"ber_log10": log10_ber(SPECIFIED_AMPLITUDE, p),
+    bit = log10_ber(SPECIFIED_AMPLITUDE, p)
+    return {"ber_log10": bit,
+            "ber_eye_log10": log10_ber_eye(SPECIFIED_AMPLITUDE, p),
+            "timing_log10": log10_timing(p),
+            "fer_log10": log10_frame_error(bit, CRC_FRAME_BITS),
+            "fer40_log10": log10_frame_error(bit, FRAME_BITS),
             "eye_margin_mv": eye_margin_v(SPECIFIED_AMPLITUDE, p, offset) * 1e3,
+            "timing_margin_ns": timing_margin_s(p) * 1e9,
+            "timing_sigma_ns": timing_sigma_s(p) * 1e9,
+            "release_ns": p.release * 1e9,
+            "rise_lag_ns": p.rise_lag * 1e9,
             "schmitt_pulse_mv": schmitt_pulse_v(SPECIFIED_AMPLITUDE, p) * 1e3,
             "utp_pin_mv": p.utp_pin * 1e3,
             "ltp_pin_mv": p.ltp_pin * 1e3,
@@ -164,37 +205,6 @@ def figures(p):
             "chain_gain": p.chain_gain,
             "retention": p.retention,
             "min_amp_model_mv": least_error_free_amplitude(p) * 1e3}
-
-
-def parameters_at_corner(env, samples=True, attenuator=None):
-    """Every parameter from block runs at this corner."""
-    from soplar import amplitude, blocks, thresholds
-
-    low, high, _ = thresholds.search(env)
-    found = thresholds.figures(env, low, high)
-    chain_gain = found["chain_gain"]
-    retention, pulses, depth = blocks.retention(env, chain_gain, found["utp_pin_mv"] * 1e-3,
-                                                attenuator or amplitude.Attenuator(env))
-    noise, resistors = blocks.receiver_noise(env)
-    if samples:
-        shifts, offset_sigma = blocks.offset_samples(env, chain_gain)
-    else:
-        shifts, offset_sigma = [], 0.0
-    p = Parameters(chain_gain=chain_gain,
-                   retention=retention,
-                   utp_pin=found["utp_pin_mv"] * 1e-3,
-                   ltp_pin=found["ltp_pin_mv"] * 1e-3,
-                   hysteresis=(found["st_utp_mv"] - found["st_ltp_mv"]) * 1e-3,
-                   offset_sigma=offset_sigma,
-                   noise=noise / chain_gain,
-                   noise_band=blocks.NOISE_BAND_HZ[1])
-    notes = {"retention_pulses": pulses,
-             "retention_depth_mv": depth * 1e3,
-             "noise_schmitt_mv": noise * 1e3,
-             "noise_rhigh_uv": resistors["rhigh"] * 1e6,
-             "noise_rppd_uv": resistors["rppd"] * 1e6,
-             "offset_samples": len(shifts)}
-    return p, notes
 
 
 def write_parameters(folder, p, notes):
@@ -207,30 +217,3 @@ def read_parameters(path):
         return Parameters(**record["parameters"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ValueError(f"{path}: no model parameters ({error})") from None
-
-
-def main(argv=None):
-    from soplar import measure
-    from soplar.spice import RunError, environment
-
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--from", dest="source", help="parameters.json of an earlier run, in place of block runs")
-    args = parser.parse_args(argv)
-    try:
-        if args.source:
-            p, notes = read_parameters(args.source), {}
-        else:
-            env = environment()
-            p, notes = parameters_at_corner(env)
-            write_parameters(env["SIGNOFF_DIR"], p, notes)
-        found = figures(p)
-    except (RunError, measure.WaveformError, ValueError) as error:
-        print(f"model error: {error}", file=sys.stderr)
-        return 1
-    for name, value in {**found, **notes}.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

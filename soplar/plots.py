@@ -124,14 +124,17 @@ def ber_curves(parameters, path, source):
 
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, p in zip(CORNERS, parameters):
-        curve = [max(model.log10_ber(amplitude * 1e-3, p), LOWEST_LOG10) for amplitude in AMPLITUDES_MV]
-        axes.plot(AMPLITUDES_MV, curve, label=corner)
+        eye = [max(model.log10_ber_eye(amplitude * 1e-3, p), LOWEST_LOG10) for amplitude in AMPLITUDES_MV]
+        whole = [max(model.log10_ber(amplitude * 1e-3, p), LOWEST_LOG10) for amplitude in AMPLITUDES_MV]
+        line, = axes.plot(AMPLITUDES_MV, eye, label=corner)
+        axes.plot(AMPLITUDES_MV, whole, color=line.get_color(), linestyle="--", linewidth=1)
     axes.axhline(-9, color="black", linestyle="--", linewidth=1)
     axes.axvline(model.SPECIFIED_AMPLITUDE * 1e3, color="grey", linestyle=":", linewidth=1)
     axes.set_ylim(LOWEST_LOG10, 0.5)
     axes.set_xlabel("pulse amplitude at the pin (mV)")
     axes.set_ylabel("log10 bit error rate")
-    axes.set_title("Model, 3-sigma untrimmed offset, noise estimated from .noise", fontsize=9)
+    axes.set_title("Model, 3-sigma untrimmed offset: eye terms (solid), with the release term (dashed)",
+                   fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     save(figure, path, source)

@@ -8,6 +8,11 @@ PREAMBLE = (1, 0, 1, 0, 1, 0, 1, 1)
 FRAME_BITS = 32
 DECODER_CLOCK_HZ = 160e6
 
+# the word of the CRC frame that the encoder sends through the transistors
+CRC_WORD = 0xC0DE5EED
+CRC_FRAME_START_S = 230e-9
+CRC_FRAME_BITS = 8 + 32 + 16
+
 # the transmitter's bit clock runs fast against the decoder's, so arrivals sweep the clock period
 TX_FAST = 1.004
 

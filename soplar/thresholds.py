@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from soplar import measure
+from soplar.bracket import least_passing
 from soplar.spice import RunError, environment, preamble, printed, simulate
 
 PIN_SOURCE_OHM = 7.1
@@ -17,6 +18,9 @@ QUIET_V = 2e-3
 FIRST_HIGH_V = 48e-3
 LARGEST_V = 96e-3
 RESOLUTION_V = 0.25e-3
+
+NEAR_BRACKET_V = 1e-3
+NEAR_WIDENINGS = 6
 
 
 # the receiver fed from src through the pin's source impedance, with its output buffer
@@ -118,6 +122,35 @@ def search(env):
     return low, high, len(runs)
 
 
+def search_near(env, start, tag):
+    """The same bisection from a bracket about a known dip, such as the nominal threshold
+    when a mismatch sample is searched. Returns the least firing run and the run count."""
+    runs = {}
+
+    def fires(dip):
+        response = Response(env, dip, f"{tag}dip_{len(runs)}")
+        runs[dip] = response
+        return dip, response.pulses > 0
+
+    try:
+        least = least_passing(fires, start, NEAR_BRACKET_V, RESOLUTION_V, NEAR_WIDENINGS)
+    except ValueError as error:
+        raise RunError(f"{tag}: {error}") from None
+    high = runs[least]
+    if high.pulses != 1:
+        raise RunError(f"{tag}: {high.pulses} output pulses at the threshold ({high.dip * 1e3:.2f} mV)")
+    return high, len(runs)
+
+
+def chain_gain(low):
+    """Schmitt trigger input per volt at the pin, from the largest run that did not fire,
+    where the trigger's kickback is absent."""
+    gain = (low.diff_peak - low.diff_idle) / low.depth
+    if gain <= 0:
+        raise RunError("the chain gives no signal at the Schmitt trigger's input")
+    return gain
+
+
 TRIANGLE_S = (1e-6, 3e-6, 5e-6)
 TRIANGLE_V = 0.5
 SOURCE_OHM = 9e3
@@ -153,17 +186,14 @@ def schmitt_deck(env, common, triangle=TRIANGLE_S):
 
 
 def figures(env, low, high):
-    """The threshold is the pin depth of the least firing run; the chain gain comes from the
-    largest run that did not fire, where the Schmitt trigger's kickback is absent. The lower
-    threshold is the Schmitt trigger's static one over that gain."""
-    chain_gain = (low.diff_peak - low.diff_idle) / low.depth
-    if chain_gain <= 0:
-        raise RunError("the chain gives no signal at the Schmitt trigger's input")
+    """The threshold is the pin depth of the least firing run. The lower threshold is the
+    Schmitt trigger's static one over the chain gain."""
+    gain = chain_gain(low)
     log = simulate(env, schmitt_deck(env, high.common), "schmitt")
     st_utp, st_ltp = printed(log, "st_utp", "schmitt"), printed(log, "st_ltp", "schmitt")
     return {"utp_pin_mv": high.depth * 1e3,
-            "ltp_pin_mv": (st_ltp - high.diff_idle) / chain_gain * 1e3,
-            "chain_gain": chain_gain,
+            "ltp_pin_mv": (st_ltp - high.diff_idle) / gain * 1e3,
+            "chain_gain": gain,
             "st_utp_mv": st_utp * 1e3,
             "st_ltp_mv": st_ltp * 1e3,
             "st_idle_mv": high.diff_idle * 1e3}

@@ -13,46 +13,47 @@ module soplar_dec_reset_tb;
   logic clk = 1'b0;
   logic rst_n = 1'bx;
   logic pulse = 1'bx;
-  logic [3:0] out20;
-  logic [3:0] out40;
+  logic [3:0][5:0] outputs;
   bit   checking = 1'b0;
-  bit   [7:0] unknown = '0;
+  bit   [23:0] unknown = '0;
   int   bits20 = 0;
   int   bits40 = 0;
 
-  string names[8] = '{"r20 data", "r20 valid", "r20 locked", "r20 miss",
-                      "r40 data", "r40 valid", "r40 locked", "r40 miss"};
+  string modes[4] = '{"r20", "r20 crc", "r40", "r40 crc"};
+  string ports[6] = '{"frame_good", "frame_done", "miss", "locked", "valid", "data"};
 
   always #(CLOCK_PS / 2) clk = ~clk;
 
-  soplar_dec #(.RATE(20)) dut20 (
-    .clk(clk), .rst_n(rst_n), .pulse(pulse),
-    .data(out20[3]), .valid(out20[2]), .locked(out20[1]), .miss(out20[0])
-  );
+  for (genvar mode = 0; mode < 4; mode++) begin : g_dut
+    soplar_dec #(.RATE(mode < 2 ? 20 : 40), .CRC(mode % 2)) dut (
+      .clk(clk), .rst_n(rst_n), .pulse(pulse),
+      .data(outputs[mode][5]), .valid(outputs[mode][4]), .locked(outputs[mode][3]), .miss(outputs[mode][2]),
+      .frame_done(outputs[mode][1]), .frame_good(outputs[mode][0])
+    );
+  end
 
-  soplar_dec #(.RATE(40)) dut40 (
-    .clk(clk), .rst_n(rst_n), .pulse(pulse),
-    .data(out40[3]), .valid(out40[2]), .locked(out40[1]), .miss(out40[0])
-  );
-
+  // Icarus's $isunknown reads a known value as unknown on a concatenation or a variable bit
+  // select, so each bit is compared with 0 and 1
   task automatic sample();
-    logic [7:0] outputs;
-    outputs = {out40, out20};
-    for (int index = 0; index < 8; index++) begin
-      if ($isunknown(outputs[index]) && !unknown[index]) begin
-        unknown[index] = 1'b1;
-        $display("unknown after reset: %s at %0d ps", names[7 - index], $time);
+    logic [23:0] flat;
+    flat = outputs;
+    for (int mode = 0; mode < 4; mode++) begin
+      for (int port = 0; port < 6; port++) begin
+        if (flat[6 * mode + port] !== 1'b0 && flat[6 * mode + port] !== 1'b1 && !unknown[6 * mode + port]) begin
+          unknown[6 * mode + port] = 1'b1;
+          $display("unknown after reset: %s %s at %0d ps", modes[mode], ports[port], $time);
+        end
       end
     end
   endtask
 
-  always @(clk or out20 or out40) begin
+  always @(clk or outputs) begin
     if (checking) sample();
   end
 
   always @(posedge clk) begin
-    if (checking && out20[2] === 1'b1) bits20++;
-    if (checking && out40[2] === 1'b1) bits40++;
+    if (checking && outputs[0][4] === 1'b1) bits20++;
+    if (checking && outputs[2][4] === 1'b1) bits40++;
   end
 
   // one frame of PRBS7 data at a rate, as one 3 ns pulse per transition of the Manchester line

@@ -42,7 +42,7 @@ def decoder_wave(bits, flips=(), misses=(), skip=(), stop=None):
     _, valid = ramp_trace(valid_events, stop)
     _, miss = ramp_trace(miss_events, stop)
     return {"time": time, "data": data, "valid": valid, "miss": miss, "locked": [0.0] * len(time),
-            "rx_out": [0.0] * len(time)}
+            "rx_out": [0.0] * len(time), "frame_done": [0.0] * len(time), "frame_good": [0.0] * len(time)}
 
 
 BITS = stimulus.prbs7(32)
@@ -291,3 +291,74 @@ def test_reflection_output_stuck_high_fails():
     time, out = reflection_output([(101e-9, 190e-9)])
     missed, _ = measure.reflection_pulses(time, out, EDGES, 8e-9, VDD / 2)
     assert missed == 2
+
+
+# the CRC frame's ends
+
+def ends_trace(ends, stop=400e-9):
+    done_events, good_events = [], []
+    for at, good in ends:
+        done_events += [(at, VDD), (at + 6.25e-9, 0.0)]
+        if good:
+            good_events += [(at, VDD), (at + 6.25e-9, 0.0)]
+    time, done = ramp_trace(done_events, stop)
+    _, good = ramp_trace(good_events, stop)
+    return time, done, good
+
+
+@pytest.mark.parametrize("ends, counted", [
+    ([(200e-9, True)], (1, 1)),
+    ([(200e-9, False)], (1, 0)),
+    ([(150e-9, False), (250e-9, True)], (2, 1)),
+    ([(150e-9, True), (250e-9, False)], (2, 1)),
+    ([], (0, 0)),
+])
+def test_frame_ends_and_good_ones(ends, counted):
+    time, done, good = ends_trace(ends)
+    assert measure.frame_ends(time, done, good, VDD / 2, 100e-9, 350e-9) == counted
+
+
+def test_frame_end_outside_the_window_is_not_counted():
+    time, done, good = ends_trace([(50e-9, True), (200e-9, False)])
+    assert measure.frame_ends(time, done, good, VDD / 2, 100e-9, 350e-9) == (1, 0)
+
+
+def crc_wave(bits, ends, stop=3.3e-6):
+    """Decoded bits from 300 ns, inside the CRC frame's window, and frame ends one bit apart
+    after the last bit."""
+    wave = decoder_wave(bits, stop=stop)
+    last = 300e-9 + len(bits) * 50e-9
+    _, done, good = ends_trace([(last + index * 50e-9, kept) for index, kept in enumerate(ends)], stop)
+    wave["frame_done"], wave["frame_good"] = done, good
+    return wave
+
+
+WORD_BITS = [(stimulus.CRC_WORD >> (31 - index)) & 1 for index in range(32)]
+
+
+@pytest.fixture
+def crc_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return tmp_path / "link_crc.dat"
+
+
+@pytest.mark.parametrize("ends, errors", [([True], 0), ([False], 1), ([], 1), ([True, True], 1),
+                                          ([False, True], 2)])
+def test_crc_frame_errors_count_the_frame_end(crc_run, ends, errors):
+    write_wave(crc_run, crc_wave(WORD_BITS, ends), measure.LINK_COLUMNS)
+    found = measure.crc_frame_figures()
+    assert found["errors"] == errors
+    assert found["decoded_bits"] == 32
+
+
+def test_crc_frame_with_a_wrong_bit(crc_run):
+    flipped = [bit ^ (index == 3) for index, bit in enumerate(WORD_BITS)]
+    write_wave(crc_run, crc_wave(flipped, [True]), measure.LINK_COLUMNS)
+    assert measure.crc_frame_figures()["errors"] == 1
+
+
+def test_crc_frame_without_its_columns_fails(crc_run):
+    write_wave(crc_run, decoder_wave(WORD_BITS, stop=3.3e-6), measure.LINK_COLUMNS[:5])
+    with pytest.raises(measure.WaveformError):
+        measure.crc_frame_figures()

@@ -155,7 +155,7 @@ and extraction cover the wires between them. `make png` renders the picture from
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Python 3,
 the IHP SG13G2 kit under `$PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow scripts under
-`$FLOW_HOME` (for the decoder), and `signoff`, the project's sign-off command. Only a run
+`$FLOW_HOME` (for the encoder and the decoder), and `signoff`, the project's sign-off command. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
@@ -174,7 +174,10 @@ and at sections 2, 5, 8 and 10 at the four corners. `make layout` draws the core
 `build/layout/`, `make png` renders `doc/layout.png`, and `make drc`, `lvs` and `pex` run
 `signoff/core.toml`. `make model` runs the link model's bench at every corner,
 prints its figures and draws its error rate curves into `build/model/`. `make rtl` runs the
-decoder's Icarus bench, its reset test and its flow. `make plots` draws the datasheet's curves
+Icarus benches and reset tests of the decoder and the encoder, and both blocks through the flow
+at 20 and 40 Mb/s. `make crc_corners` runs the encoder's CRC frame through the transistors at
+the four corners, and `make sections40` the 40 Mb/s link at the source end and at sections 2
+and 5. `make plots` draws the datasheet's curves
 into `doc/plots/` from the last whole `signoff run` of `signoff/soplar.toml`. `make ci` runs `.ci/run`, which builds from source, runs the tests,
 runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on
 `SIGNOFF FAIL` or `ERROR`.
@@ -202,7 +205,8 @@ layout fault.
 | core | `soplar_core` | `in nb_ext pb_ext nb_st out vdd vss` | |
 | receiver | `soplar_rx` | `ibias rx_out vdd vss` | 267 uA in all |
 | node | `soplar` | `tx_in sink rx_out ibias vdd vss` | |
-| decoder | `soplar_dec` | `clk rst_n pulse data valid locked miss` | not simulated (d_cosim) |
+| decoder | `soplar_dec` | `clk rst_n pulse data valid locked miss frame_done frame_good` | not simulated (d_cosim) |
+| encoder | `soplar_enc` | `clk rst_n load word busy tx_out` | not simulated (d_cosim) |
 
 The receiver's current is the `current` row of the CI run above (tt, extracted core). The
 blocks' currents are from `signoff sim signoff/soplar.toml blk_current --corner tt` on commit
@@ -216,9 +220,9 @@ and `blk_tx` sinks 5.7 and 7.2 mA at the pulse's peak there (table above); neith
 |---|---|
 | `cells/` | one subcircuit per file |
 | `benches/` | ngspice decks, the ladder, the bench supply and channel |
-| `rtl/` | decoder and its d_cosim wrapper |
-| `tb/` | the decoder's self-checking bench, reference model and reset test |
-| `flow/` | the decoder's OpenROAD flow settings, constraints and script |
+| `rtl/` | decoder, encoder, their CRC step and the d_cosim wrappers |
+| `tb/` | self-checking benches and reset tests of the decoder and the encoder, and the decoder's frame-level reference |
+| `flow/` | OpenROAD flow settings, constraints and the script that runs either block at either rate |
 | `soplar/` | Python: stimulus, measurements, amplitude searches, the link model and its block runs, plots |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` |
