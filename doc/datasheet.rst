@@ -18,9 +18,9 @@ checked and extracted as one cell.
 
 Figures are marked by their source: *extracted* (transistors, with the drawn core as one cell
 extracted from its layout and the other blocks as schematics), *model* (the link model with
-parameters from block runs at the same corner) or *flow* (the decoder through the OpenROAD
-flow). Unless another run is named, every figure comes from the whole
-``signoff run signoff/soplar.toml`` of commit 0d1763e on 2026-12-25, run in a work tree with
+parameters from block runs at the same corner) or *flow* (the encoder and the decoder through
+the OpenROAD flow). Unless another run is named, every figure comes from the whole
+``signoff run signoff/soplar.toml`` of commit f09ff66 on 2026-12-25, run in a work tree with
 no other change. The corners are:
 
 ======== ======= ========= =======
@@ -119,14 +119,17 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the four corners. Limits are the specification's or,
 where marked *own*, the project's (a ceiling for the upper threshold, a floor for the front-end
-gain, a ceiling for the threshold spread).
+gain, a ceiling for the threshold spread, and the model's eye and spread). The bit error rate
+with the release term is certain at tt, ss_cold and ss_hot, because the node beside the
+far-end transmitter lets go too late there (see the link model below), so its minimum is
+ff_hot's and its typical and maximum are 0.
 
 ============================== ======= ======= ======= ============ ========= ==========
 characteristic                 min     typ     max     limit        unit      source
 ============================== ======= ======= ======= ============ ========= ==========
 bit errors, 40-bit frame       0       0       0       0            bits      extracted
 bit errors, 30 mV pulses       0       0       0       stretch      bits      extracted
-bit errors, 40 Mb/s, tt                0               stretch      bits      extracted
+bit errors, 40 Mb/s            0       0       0       stretch      bits      extracted
 pulse at the near-end pin      42.1    52.3    58.5    40 least     mV        extracted
 receiver delay                 2.02    2.23    3.54    8 most       ns        extracted
 pin-referred upper threshold   15.4    15.4    21.0    24 most own  mV        extracted
@@ -135,12 +138,16 @@ front-end pulse gain           3.27    4.41    4.77    2.5 own      V/V       ex
 receiver current at idle               267             400 most     uA        extracted
 loop phase margin              72.9    76.2    76.9    45 least     deg       extracted
 start-up                       51      100     309     1000 most    ns        extracted
-log10 bit error rate, 40 mV    -111.8  -102.2  -81.8   -9 most      log10     model
+bit errors, CRC frame, tt              0               0 own        bits      extracted
+log10 bit error rate, 40 mV    -29.9   0       0       -9 most      log10     model
+log10 BER, eye terms, 40 mV    -141.2  -125.4  -93.6   -9 most own  log10     model
 least error-free amplitude             20.9                         mV        extracted
 model agreement, tt                    4.1             25 most      %         model
+model threshold spread, tt             20.8            25 most own  %         model
 ============================== ======= ======= ======= ============ ========= ==========
 
-The threshold spread is over 20 fixed-seed mismatch samples at tt. It meets its limit on the
+The 40 Mb/s row is the source end's, at ss_cold, ss_hot and ff_hot from ``make sections40``
+on commit f09ff66. The threshold spread is over 20 fixed-seed mismatch samples at tt. It meets its limit on the
 draw of the core extracted as one cell, but its own standard error is near 16%, and an earlier
 draw of the same sizes gave 1.47 mV. At ss, 85 C and 1.08 V with best-case passives, a crossing
 outside CI (``make crossings`` on commit 0d1763e), the upper threshold reaches 24.6 mV against
@@ -295,8 +302,12 @@ soplar_ls        32.0 uA       2930 um2  estimate
 soplar_bias      24.7 uA       810 um2   estimate
 soplar_core      210.5 uA      7620 um2  drawn, one cell
 soplar_tx        not measured  1120 um2  estimate
-soplar_dec       0.47 mW       7804 um2  flow, core area
+soplar_dec       0.77 mW       11431 um2 flow, core area
+soplar_enc       1.25 mW       15747 um2 flow, core area
 ================ ============= ========= ===================
+
+The logic's figures are the flow's power estimates at the fast library with default activity,
+at 20 Mb/s in the CRC mode.
 
 The compared nodes of the drawn core carry this wiring capacitance in its extraction
 (``signoff extract signoff/core.toml soplar_core`` on commit 0d1763e, capacitance only, summed
@@ -364,10 +375,10 @@ the frames that follow.
 
 At 40 Mb/s no window separates a reflection that lags by 6.25 ns or more from a real half bit,
 which measures 3 to 5 units. ``make sections40`` ran the 40 Mb/s link with the receiving node
-at the source end, section 2 and section 5 at the four corners (extracted core, decoder
-windows as above): the source end and section 2 decode the frame with no error at every
-corner, and section 5 loses it at every corner (false pulses 8.7 to 10.5 ns behind the real
-ones at tt and ff_hot). 40 Mb/s is therefore stated only for nodes within two sections of the
+at the source end, section 2 and section 5 at the four corners (extracted core, commit
+f09ff66): the source end and section 2 decode the frame with no error at every corner, and
+section 5 loses it at every corner (false pulses 8.7 to 10.5 ns behind the real ones at tt and
+ff_hot, and ``rx_out`` high for up to 16.4 ns at the slow corners). 40 Mb/s is therefore stated only for nodes within two sections of the
 source end.
 
 The decoder's testbench (``tb/soplar_dec_tb.sv``) runs both rates in both modes and judges
@@ -391,9 +402,26 @@ gap right. The reset tests find no output of either block unknown after reset.
 A CRC frame also crosses the transistors (row ``link_crc``): the encoder, through d_cosim and
 one sg13g2_buf_1, drives the far-end transmitter, and the near-end receiver and the decoder in
 the CRC mode take the frame. It decodes all 32 bits with one good frame end at every corner
-(``make crc_corners``, extracted core; CI runs it at tt).
+(``make crc_corners`` on commit f09ff66, extracted core; CI runs it at tt).
 
-FLOW_TABLE
+The flow (``flow/run.sh DESIGN RATE``) takes each block, in the CRC mode, through the kit's
+stock OpenROAD flow at 160 MHz in sg13g2_stdcell, and times the routed design at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries one at a time, with a 5% derate and
+re-extracted parasitics (*flow*):
+
+===================================== ========== ========== ========== ==========
+figure                                dec 20     dec 40     enc 20     enc 40
+===================================== ========== ========== ========== ==========
+route violations                      0          0          0          0
+worst setup slack (ns)                0.48       0.50       1.82       2.13
+worst hold slack (ns)                 0.13       0.14       0.12       0.13
+power, fast library (mW)              0.77       0.76       1.25       1.97
+cells (fill excluded)                 317        339        499        472
+core area (um2)                       11431      11685      15747      14922
+===================================== ========== ========== ========== ==========
+
+The clock tree puts a buffer every 50 um along its wire, because at 100 um the encoder's root
+buffer drove 16 leaf buffers, twice the fanout that the library allows.
 
 The constraints treat ``pulse`` as a clock of 5 ns, the closest spacing of a reflection and
 the next pulse, and bound the capture flip-flop's paths into the synchroniser at 1 ns with no
@@ -428,7 +456,9 @@ delay bench's waveforms and the model bench's parameters.
 
 .. figure:: plots/ber.png
 
-   Bit error rate against pulse amplitude at the pin, model, every corner.
+   Bit error rate against pulse amplitude at the pin, model, every corner, with a 3-sigma
+   untrimmed offset: the eye terms alone (solid) and with the release term (dashed), which is
+   certain at tt, ss_cold and ss_hot and lies near -30 at ff_hot.
 
 .. figure:: layout.png
 

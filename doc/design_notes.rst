@@ -541,6 +541,13 @@ Reset never applied in the first sanity bench
    ``rst_n`` was set low where it was declared, which gives no falling edge, so the
    asynchronous reset never fired. The bench drives it low after a short delay.
 
+Encoder clock root over its fanout
+   With a clock buffer every 100 um along the tree's wire, the encoder's routed design met
+   timing, but its root buffer drove all 16 leaf buffers, twice the fanout of 8 that the
+   library allows; only the flow's paths report showed it (``bash flow/run.sh soplar_enc 20``).
+   At 50 um the worst clock buffer drives 5 in the encoder and 7 in the decoder. The decoder
+   takes the same setting, which cost it 2 cells and 0.07 mW of estimated power.
+
 Two Icarus instances in one ngspice run
    The first CRC link deck gave the encoder and the decoder a d_cosim instance each. The second
    one stopped with "This VVP simulation has already run and can not be reused" (a scratch
@@ -594,8 +601,21 @@ Offset from mismatch samples below the threshold spread
    level at its input, over the chain gain, spreads by 0.94 mV (``model``), while the full
    threshold search over its own 20 samples spreads by 1.47 mV (``thresholds``, the
    ``utp_pin_sigma`` row). The search also holds the mismatch of the chain's pulse gain and of
-   the trigger's dynamic threshold. Not changed in the model; with 1.47 mV the eye at 40 mV
-   still holds more than 24 noise sigmas at every corner.
+   the trigger's dynamic threshold. Not changed in the model then; with 1.47 mV the eye at
+   40 mV still holds more than 24 noise sigmas at every corner. The model now draws the same
+   seeds (1 to 20) as the row, and the ``sigma`` bench runs both on them: 0.69 mV from the
+   model against 0.88 mV from single-pulse bisections, 21% low, correlated by 0.77 over the
+   samples (``signoff run`` of commit f09ff66).
+
+Model blind to the release
+   The model's error rate held the eye, re-arm and idle terms only, so it gave -102 at tt while
+   the ``reflection`` bench lost three pulses there. A term for the output still being high when
+   the next pulse would raise it now takes the release and rise lag from the reflection deck at
+   the same corner. Its margin is -2.8 ns at tt, -7.4 and -7.0 ns at ss_cold and ss_hot, and
+   0.31 ns at ff_hot, where the transistors lose nothing, so the ``ber`` row is missed at three
+   corners for the reason that ``reflection_recovery`` is. The level-shifter fault is aimed at
+   the new ``ber_eye`` row, which holds the eye terms alone, since a fault must make a met row
+   fail.
 
 Resistor noise figure took in transistors
    The model bench matched .noise's device totals to the rhigh and rppd instances by name

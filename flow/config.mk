@@ -12,7 +12,7 @@ export PLATFORM        = ihp-sg13g2
 # sources
 # The CRC package is read first, ahead of the modules that import it.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(wildcard $(rtl_dir)/soplar_crc.sv) $(rtl_dir)/$(SOPLAR_DESIGN).sv
+export VERILOG_FILES      = $(rtl_dir)/soplar_crc.sv $(rtl_dir)/$(SOPLAR_DESIGN).sv
 # slang passes over an override that the top does not declare, without a
 # warning, so a top without CRC takes this list as well.
 export VERILOG_TOP_PARAMS = RATE $(SOPLAR_RATE) CRC 1

@@ -133,8 +133,7 @@ def ber_curves(parameters, path, source):
     axes.set_ylim(LOWEST_LOG10, 0.5)
     axes.set_xlabel("pulse amplitude at the pin (mV)")
     axes.set_ylabel("log10 bit error rate")
-    axes.set_title("Model, 3-sigma untrimmed offset: eye terms (solid), with the release term (dashed)",
-                   fontsize=9)
+    axes.set_title("Model: eye terms (solid), with the release term (dashed)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     save(figure, path, source)

@@ -31,11 +31,12 @@ and curves, is the [datasheet](doc/datasheet.rst). The project is under the Apac
 ## Results
 
 Every figure in the first table is from the whole `signoff run signoff/soplar.toml` of commit
-0d1763e on 2026-12-25, run in a work tree with no other change. The drawn core, the extractor
+f09ff66 on 2026-12-25, run in a work tree with no other change. The drawn core, the extractor
 and the Schmitt trigger in one cell, is simulated as extracted from its layout; the
-transmitter, level shifter and bias are schematics. The `ber` figures come from the link model,
-with parameters from block runs at the same corner. Limits are the specification's; rows marked
-"own" are the project's own. The run's last line was `SIGNOFF OPEN`, which is not a sign-off:
+transmitter, level shifter and bias are schematics. The `ber`, `ber_eye` and `model_sigma`
+figures come from the link model, with parameters from block runs at the same corner, and the
+logic rows from Icarus and the OpenROAD flow. Limits are the specification's; rows marked "own"
+are the project's own. The run's last line was `SIGNOFF OPEN`, which is not a sign-off:
 everything that it left unmet is listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -56,23 +57,43 @@ everything that it left unmet is listed in `signoff/pending`.
 | st_tail_margin (own) | 0 V least | 225 mV | 15 mV | 105 mV | 454 mV |
 | link_section8 (own) | 0 bit errors | 28 (open) | 28 (open) | 28 (open) | 0 |
 | reflection_recovery (own) | 0 lost pulses | 3 (open) | 3 (open) | 3 (open) | 0 |
+| link_crc (own) | 0 bit errors, tt | 0, one good frame end | | | |
 | link_40m (stretch) | 0 bit errors, tt | 0 |  |  |  |
 | link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 0 |
-| ber (model) | log10 of -9 at most | -102.2 | -111.8 | -81.8 | -94.0 |
+| ber (model) | log10 of -9 at most | 0 (open) | 0 (open) | 0 (open) | -29.9 |
+| ber_eye (own, model) | log10 of -9 at most | -125.4 | -141.2 | -93.6 | -110.4 |
 | model_agreement | 25% at most, tt | 4.1% | | | |
-| decoder_bench | 0 failures | 0, 73 listed misses | | | |
+| model_sigma (own) | 25% at most, tt | 20.8% | | | |
+| decoder_bench | 0 failures | 0, 197 listed misses | | | |
+| decoder_good_wrong (own) | 0 frames | 0 | | | |
 | decoder_reset | 0 unknown outputs | 0 | | | |
-| decoder_route | 0 violations | 0 | | | |
-| decoder_setup, decoder_hold | 0 ns least, slow and fast libraries | 0.50 ns, 0.13 ns | | | |
+| encoder_bench, encoder_reset (own) | 0 failures, 0 unknown outputs | 0, 0 | | | |
+| decoder_route, dec40_route, enc20_route, enc40_route | 0 violations | 0, 0, 0, 0 | | | |
+| decoder_setup, dec40_setup, enc20_setup, enc40_setup | 0 ns least | 0.48, 0.50, 1.82, 2.13 ns | | | |
+| decoder_hold, dec40_hold, enc20_hold, enc40_hold | 0 ns least | 0.13, 0.14, 0.12, 0.13 ns | | | |
 
-The model's least error-free amplitude at tt is 20 mV against 20.9 mV from the transistors'
-1 mV bisection on 32-bit bursts (the `sensitivity` bench, four bursts). The decoder's bench
-runs 1169 cases and lists 73 as misses in `tb/known_misses.txt`: reflections 19 or 20 ns behind
-a pulse, which the decoder can take for a half bit (row `decoder_reflection_20ns` in
-`signoff/pending`). Its flow gives 222 cells on 7804 um2 and estimates 0.47 mW at the fast
-library with default activity. The planted faults (a grounded extractor tail, a quarter-size
-level-shifter shunt capacitor aimed at `ber`, an off-by-one decoder window, and an open
-feedback capacitor in the core's layout) were each caught.
+The model's `ber` holds a release term from the reflection bench at the same corner: at tt,
+ss_cold and ss_hot the node beside the far-end transmitter lets go 31.0 to 36.3 ns after a
+pulse, after the next pulse is due, as `reflection_recovery` shows on the transistors, so the
+model gives certain errors there (listed in `signoff/pending`). The eye terms alone are the
+`ber_eye` row. The model's least error-free amplitude at tt is 20 mV against 20.9 mV from the
+transistors' 1 mV bisection on 32-bit bursts (the `sensitivity` bench, four bursts), and its
+threshold spread over the same 20 mismatch samples is 0.69 mV against 0.88 mV from the
+transistors (the `sigma` bench).
+
+Frames carry the preamble, 32 data bits and, in the CRC mode, a CRC-16/CCITT, and are separated
+by two idle bits least, which the encoder keeps. The decoder's bench runs 3616 cases at 20 and
+40 Mb/s in both modes and judges every frame against a frame-level reference: none fails outside
+`tb/known_misses.txt`, whose 197 cases are reflections that the 3.125 ns grid can't tell from a
+real half bit (19 or 20 ns behind at 20 Mb/s, 8 ns at 40 Mb/s; row `decoder_reflection_lag` in
+`signoff/pending`), and no frame ends good with data not sent. With frames back to back, outside
+the framing rule, 65 of its 84 lost-pulse cases lose a later frame. The encoder's CRC frame
+crosses the transistors to the near-end receiver and decodes with one good frame end. The flow
+gives the decoder 317 cells on 11431 um2 and the encoder 499 cells on 15747 um2 at 20 Mb/s,
+with 0.77 and 1.25 mW at the fast library with default activity. The planted faults (a grounded
+extractor tail, a quarter-size level-shifter shunt capacitor aimed at `ber_eye`, an off-by-one
+decoder window, an encoder gap one bit short, and an open feedback capacitor in the core's
+layout) were each caught.
 
 The loop phase margin is read from the closed-loop response of the extracted receiver from
 the pin to the inverter's output against the replica (the `loop` bench), since a flat
@@ -85,13 +106,10 @@ on this extraction's mismatch draw; an earlier draw of the same sizes gave 1.47 
 ss_hot, against 25 ns, and 26.9 ns at ff_hot, where no pulse is lost. The tail margins are read
 from copies of one tail unit held at the tail's own voltages (`benches/tails.spice`).
 `signoff run signoff/core.toml` (the drawn core as one cell: DRC, LVS, extraction, its own
-bench and the layout fault) gave `SIGNOFF PASS` on the same commit, with 7620 um2 for the core.
-The whole `signoff run signoff/soplar.toml` took 17.4 minutes on 8 cores (spec 14.6, faults
-2.8) with nothing else running. `.ci/run` in a clean clone of commit b76781a, which adds only
-documents, plots and pending text, passed in 19.1 minutes on 8 cores (138 tests, `SIGNOFF PASS
-core`, `SIGNOFF OPEN soplar`, spec 15.7 and faults 3.0 minutes) with every row figure equal to
-the 0d1763e run's, and `make typical` in a fresh clone of b76781a with an empty HOME printed
-the frame with 0 errors in 4.6 minutes.
+bench and the layout fault) gave `SIGNOFF PASS` on commit 0d1763e, whose core is unchanged since,
+with 7620 um2 for the core.
+The whole `signoff run signoff/soplar.toml` took 24.1 minutes on 8 cores (spec 20.2, faults
+3.9) with nothing else running. CI_SENTENCE
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
@@ -118,6 +136,13 @@ A false pulse that starts more than 18.75 ns behind a real one is taken by the d
 half bit (section 5 at ss_cold and ss_hot), and one still high 25 ns after it hides the next
 pulse (sections 8 and 10). At ss_cold the Schmitt tail's copy reads 35 to 40 mV below
 saturation at sections 2 to 10 (listed in `signoff/pending`).
+
+`make sections40` ran the 40 Mb/s link at the source end and at sections 2 and 5 at the four
+corners (extracted core, commit f09ff66, 14 minutes on 8 cores). The source end and section 2
+decode the frame with no error at every corner, and section 5 loses it at every corner, so
+40 Mb/s is stated only for nodes within two sections of the source end. `make crc_corners` ran
+the encoder's CRC frame through the transistors at the four corners on the same commit: all 32
+bits and one good frame end at each.
 
 `make crossings` ran each block's shortest bench once at the crossings of
 `benches/crossings.toml` on the cells of commit 0d1763e, with the core extracted as one cell
