@@ -109,7 +109,11 @@ from copies of one tail unit held at the tail's own voltages (`benches/tails.spi
 bench and the layout fault) gave `SIGNOFF PASS` on commit 0d1763e, whose core is unchanged since,
 with 7620 um2 for the core.
 The whole `signoff run signoff/soplar.toml` took 24.1 minutes on 8 cores (spec 20.2, faults
-3.9) with nothing else running. CI_SENTENCE
+3.9) with nothing else running. `.ci/run` in a clean clone of commit 4f34ec2, which adds only documents, plots, pending
+text and the flow's file list to it, passed in 23.8 minutes on 8 cores (199 tests, `SIGNOFF
+PASS core`, `SIGNOFF OPEN soplar`, spec 19.7 and faults 3.6 minutes) with every row figure
+equal to the f09ff66 run's, and `make typical` in a fresh clone of the same commit with an
+empty HOME printed the frame with 0 errors in 4.2 minutes.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
