@@ -47,7 +47,7 @@ Block diagram
       |                                 replica inverter --+      soplar_ext
       |              soplar_bias (ibias)            soplar_st -> rx_out --+--> soplar_dec
       +-------------------------------------------------------------------+    (160 MHz)
-                                                                  data valid locked miss
+                                                       data valid locked miss frame_done frame_good
 
 Pins
 ----

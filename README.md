@@ -25,7 +25,7 @@ and curves, is the [datasheet](doc/datasheet.rst). The project is under the Apac
    |   cmim shunt      |                 soplar_ext   +-+ pair -> outp/outn      + rppd to sink
    |                   |  replica inverter (1 unit) --+ |
    | soplar_bias: ibias -> tails, load sources   soplar_st -> rx_out -> soplar_dec (160 MHz)
-   +------------------------------------------------------+   data, valid, locked, miss
+   +------------------------------------------------------+   data, valid, locked, miss, frame_done, frame_good
 ```
 
 ## Results
