@@ -280,14 +280,6 @@ module soplar_dec_tb;
     end
   endtask
 
-  // the bits decoded in a span, and whether each of them is the sent one
-  function automatic int bits_between(input longint from_ps, input longint to_ps);
-    int count;
-    count = 0;
-    foreach (got_ps[index]) if (got_ps[index] >= from_ps && got_ps[index] < to_ps) count++;
-    return count;
-  endfunction
-
   // a frame's span: nothing of it can reach the outputs before its preamble has passed, and its
   // last outputs lag its last pulse by the latency
   function automatic longint span_start(input int frame);
@@ -437,12 +429,11 @@ module soplar_dec_tb;
         end
       end
       found = frame_fault(frame);
-      if (found != "") begin
-        if (frame_verdict[frame] == int'(OUTSIDE)) outside = 1'b1;
-        else fault = {fault, $sformatf("%sframe %0d: %s", fault == "" ? "" : "; ", frame + 1, found)};
-        if (frame_verdict[frame] == int'(OUTSIDE)) begin
-          $display("outside the framing rule: %s (frame %0d: %s)", name, frame + 1, found);
-        end
+      if (found != "" && frame_verdict[frame] == int'(OUTSIDE)) begin
+        outside = 1'b1;
+        $display("outside the framing rule: %s (frame %0d: %s)", name, frame + 1, found);
+      end else if (found != "") begin
+        fault = {fault, $sformatf("%sframe %0d: %s", fault == "" ? "" : "; ", frame + 1, found)};
       end
     end
     cases++;
@@ -521,6 +512,19 @@ module soplar_dec_tb;
   longint echoes[13] = '{0, 2_000, 4_000, 6_000, 8_000, 10_000, 12_000, 14_000, 16_000,
                          18_000, 18_750, 19_000, 20_000};
 
+  // jittered frames of every payload and speed, each pulse with a reflection drawn from a range
+  task automatic echo_draws(input string prefix, input int mode, input string label,
+                            input longint echo_lo_ps, input longint echo_hi_ps);
+    longint phase_ps;
+    foreach (kinds[k]) foreach (speeds[s]) begin
+      for (int draw = 0; draw < 5; draw++) begin
+        phase_ps = spread(CLOCK_PS / 2) + CLOCK_PS / 2;
+        frame_case($sformatf("%s_echo_%s_%s_%s_%0d", prefix, label, kinds[k], speeds[s], draw), mode,
+                   kinds[k], speeds[s], phase_ps, JITTER_PS, -1, echo_lo_ps, echo_hi_ps, -1, 0, -1, 2);
+      end
+    end
+  endtask
+
   initial begin
     string prefix;
     longint phase_ps;
@@ -589,22 +593,8 @@ module soplar_dec_tb;
                      "prbs", speeds[s], phase_ps, 0, -1, echoes[e], echoes[e], -1, 0, -1, 2);
         end
       end
-      foreach (kinds[k]) foreach (speeds[s]) begin
-        for (int draw = 0; draw < 5; draw++) begin
-          phase_ps = spread(CLOCK_PS / 2) + CLOCK_PS / 2;
-          frame_case($sformatf("%s_echo_spread_%s_%s_%0d", prefix, kinds[k], speeds[s], draw), mode,
-                     kinds[k], speeds[s], phase_ps, JITTER_PS, -1, 0, (mode < 2) ? 16_000 : 6_000, -1, 0, -1, 2);
-        end
-      end
-      if (mode < 2) begin
-        foreach (kinds[k]) foreach (speeds[s]) begin
-          for (int draw = 0; draw < 5; draw++) begin
-            phase_ps = spread(CLOCK_PS / 2) + CLOCK_PS / 2;
-            frame_case($sformatf("%s_echo_jitter_%s_%s_%0d", prefix, kinds[k], speeds[s], draw), mode,
-                       kinds[k], speeds[s], phase_ps, JITTER_PS, -1, 12_000, 20_000, -1, 0, -1, 2);
-          end
-        end
-      end
+      echo_draws(prefix, mode, "spread", 0, (mode < 2) ? 16_000 : 6_000);
+      if (mode < 2) echo_draws(prefix, mode, "jitter", 12_000, 20_000);
       group_done({prefix, " reflection"});
 
       // reset in mid-frame with pulses going on, short and long, two whole frames behind it
