@@ -113,7 +113,10 @@ The whole `signoff run signoff/soplar.toml` took 24.1 minutes on 8 cores (spec 2
 text and the flow's file list to it, passed in 23.8 minutes on 8 cores (199 tests, `SIGNOFF
 PASS core`, `SIGNOFF OPEN soplar`, spec 19.7 and faults 3.6 minutes) with every row figure
 equal to the f09ff66 run's, and `make typical` in a fresh clone of the same commit with an
-empty HOME printed the frame with 0 errors in 4.2 minutes.
+empty HOME printed the frame with 0 errors in 4.2 minutes. A second clean-clone CI of commit
+8cb432c, which tidies the decoder's testbench without changing a case or a figure, passed in
+26.6 minutes (spec 22.4, faults 3.7) with the same figures, and `make typical` from it printed
+the frame with 0 errors in 4.3 minutes.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
