@@ -6,7 +6,7 @@ import sys
 
 from soplar import bursts, corner, measure, model
 from soplar.bracket import least_passing
-from soplar.spice import RunError, environment
+from soplar.spice import CORE_VIEWS, RunError, environment
 
 BRACKET_V = 2e-3
 RESOLUTION_V = 1e-3
@@ -33,9 +33,11 @@ def bisect(env, start, attenuator):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", choices=["link30", "sensitivity"])
+    parser.add_argument("--core", choices=CORE_VIEWS, default="netlist",
+                        help="the drawn core from the signoff netlist, or its schematic")
     args = parser.parse_args(argv)
     try:
-        env = environment()
+        env = environment(args.core)
         attenuator = bursts.Attenuator(env)
         if args.run == "link30":
             attenuator.refine(env, 30e-3)
@@ -47,6 +49,10 @@ def main(argv=None):
             p, _ = corner.parameters_at_corner(env, samples=False, attenuator=attenuator)
             predicted = model.least_error_free_amplitude(p)
             least, runs = bisect(env, predicted, attenuator)
+            print(f"utp_pin_mv = {p.utp_pin * 1e3:.3f}")
+            print(f"chain_gain = {p.chain_gain:.4f}")
+            print(f"retention = {p.retention:.4f}")
+            print(f"noise_pin_mv = {p.noise * 1e3:.4f}")
             print(f"min_amp_model_mv = {predicted * 1e3:.3f}")
             print(f"min_amp_mv = {least * 1e3:.3f}")
             print(f"transistor_runs = {len(runs)}")

@@ -9,7 +9,7 @@ import statistics
 from pathlib import Path
 
 from soplar import bursts, measure, stimulus, thresholds
-from soplar.spice import ROOT, RunError, preamble, printed, simulate
+from soplar.spice import ROOT, RunError, core_files, core_net, preamble, printed, simulate, subcircuits
 
 # retention run: the preamble and the first data bits, below the receiver's threshold
 RETENTION_SHARE = 0.7
@@ -20,7 +20,6 @@ PULSE_WINDOW_S = (-2e-9, 15e-9)
 NOISE_BAND_HZ = (1e6, 1e9)
 NOISE_POINTS_PER_DECADE = 20
 SCHMITT_INPUT = ("xrx.xcore.outp", "xrx.xcore.outn")
-SCHMITT_PAIR = ("xrx.xcore.xst_left", "xrx.xcore.xst_right")
 
 # the same seeds as signoff's mismatch samples, which the utp_pin_sigma row reads
 OFFSET_SEEDS = tuple(range(1, 21))
@@ -35,8 +34,7 @@ REFLECTION_NODE = "xmid"
 REFLECTION_OUTPUT = "rx_mid"
 
 RESISTOR_MODELS = ("rhigh", "rppd")
-SUBCIRCUIT_PATH = {"soplar_core": "xrx.xcore", "soplar_ext": "xrx.xcore.xext", "soplar_st": "xrx.xcore.xst",
-                   "soplar_ls": "xrx.xls", "soplar_bias": "xrx.xbias"}
+RECEIVER_CELL = "cells/soplar_rx.spice"
 
 
 def retention(env, chain_gain, utp_pin, attenuator):
@@ -81,10 +79,10 @@ def noise_deck(env):
     AC run of the trigger's gain from its input to its pair outputs, driven by a current probe
     across its input that is open in the other runs."""
     inp, inn = SCHMITT_INPUT
-    left, right = SCHMITT_PAIR
+    left, right = core_net(env, "xst", "left"), core_net(env, "xst", "right")
     low, high = NOISE_BAND_HZ
     sweep = f"dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g}"
-    lines = preamble(env, "receiver noise at idle", ["cells/soplar_rx.spice"])
+    lines = preamble(env, "receiver noise at idle", [RECEIVER_CELL])
     # ngspice's default solver, named so that no start-up file can swap in KLU, which breaks .noise
     lines += [".options sparse",
               "vsrc src 0 dc {vdd} ac 1",
@@ -155,25 +153,33 @@ def receiver_noise(env):
     contributions = {name: float(value) for name, value in
                      re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M)
                      if not name.endswith(("_thermal", "_1overf", "_flicker"))}
-    return with_pair, without_pair, resistor_noise(contributions, resistor_paths(env["SIGNOFF_NETLIST"]))
+    files = [env["SIGNOFF_NETLIST"], *(ROOT / name for name in [*core_files(env), RECEIVER_CELL])]
+    return with_pair, without_pair, resistor_noise(contributions, resistor_paths(files))
 
 
-def resistor_paths(netlist):
-    """Instance paths in the receiver of every rhigh and rppd, by model."""
+def resistor_paths(files, top="soplar_rx", path="xrx"):
+    """Instance paths of every rhigh and rppd under the receiver, by model, through every level
+    of subcircuit that the files define."""
+    cells = {}
+    for file in files:
+        try:
+            cells |= subcircuits(Path(file).read_text())
+        except OSError as error:
+            raise RunError(f"{file}: {error}") from None
+    if top not in cells:
+        raise RunError(f"no .subckt {top} in {', '.join(map(str, files))}")
     paths = {model: [] for model in RESISTOR_MODELS}
-    cell = None
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            cell = words[1]
-        elif words[0].lower() == ".ends":
-            cell = None
-        elif cell in SUBCIRCUIT_PATH and words[0][0] in "xX":
-            model = next((word for word in words[1:] if "=" not in word and word in RESISTOR_MODELS), None)
-            if model:
-                paths[model].append(f"{SUBCIRCUIT_PATH[cell]}.{words[0].lower()}")
+
+    def walk(cell, where, above):
+        for instance, used in cells[cell]:
+            if used in above:
+                raise RunError(f".subckt {used} holds itself through {where}.{instance}")
+            if used in RESISTOR_MODELS:
+                paths[used].append(f"{where}.{instance}")
+            elif used in cells:
+                walk(used, f"{where}.{instance}", (*above, used))
+
+    walk(top, path, (top,))
     return paths
 
 
@@ -286,7 +292,7 @@ def sample_environment(env, seed):
 
 
 def idle_deck(env):
-    lines = preamble(env, "receiver idle level", ["cells/soplar_rx.spice"])
+    lines = preamble(env, "receiver idle level", [RECEIVER_CELL])
     lines += ["vsrc src 0 dc {vdd}",
               *thresholds.RECEIVER,
               ".control",

@@ -9,25 +9,85 @@ ROOT = Path.cwd()
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
+CORE = "soplar_core"
+CORE_SCHEMATIC = ("cells/soplar_ext.spice", "cells/soplar_st.spice", "cells/soplar_core.spice")
+CORE_VIEWS = ("netlist", "schematic")
+
 
 class RunError(Exception):
     pass
 
 
-def environment():
+def subcircuits(text):
+    """{name: [(instance, cell or model)]} of every .subckt in a SPICE text, names in lower case."""
+    found, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt" and len(words) > 1:
+            cell = words[1].lower()
+            found[cell] = []
+        elif first == ".ends":
+            cell = None
+        elif cell is not None and first[0] == "x":
+            lowered = [word.lower() for word in words]
+            before = lowered[1:lowered.index("params:")] if "params:" in lowered else lowered[1:]
+            named = [word for word in before if "=" not in word]
+            if named:
+                found[cell].append((first, named[-1]))
+    return found
+
+
+def environment(core="netlist"):
+    """The signoff run's files. With core "netlist" the drawn core is the netlist's own, flat
+    where it is extracted; with "schematic" the decks include the core's schematic, which the
+    netlist must then lack."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if name not in os.environ]
     if missing:
         raise RunError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+    if core not in CORE_VIEWS:
+        raise RunError(f"no core view {core!r}: one of {', '.join(CORE_VIEWS)}")
+    env = {name: os.environ[name] for name in names}
+    try:
+        given = subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
+    except OSError as error:
+        raise RunError(f"the signoff netlist: {error}") from None
+    if core == "schematic":
+        if CORE in given:
+            raise RunError(f"the signoff netlist defines {CORE}, whose schematic this bench includes: "
+                           "leave it out of the bench's cells")
+        env["SOPLAR_CORE_FILES"] = os.pathsep.join(CORE_SCHEMATIC)
+        env["SOPLAR_CORE_FLAT"] = ""
+    else:
+        if CORE not in given:
+            raise RunError(f"the signoff netlist has no {CORE}: list it in the bench's cells")
+        hierarchical = any(cell == "soplar_st" for _, cell in given[CORE])
+        env["SOPLAR_CORE_FILES"] = ""
+        env["SOPLAR_CORE_FLAT"] = "" if hierarchical else "1"
+    return env
+
+
+def core_files(env):
+    return [name for name in env.get("SOPLAR_CORE_FILES", "").split(os.pathsep) if name]
+
+
+def core_net(env, block, net):
+    """An inner net of one of the core's blocks, from the receiver: the extraction turns
+    xst.left into xst_left."""
+    joint = "_" if env.get("SOPLAR_CORE_FLAT", "1") else "."
+    return f"xrx.xcore.{block}{joint}{net}"
 
 
 def preamble(env, title, includes):
     """Title, the signoff header and netlist, then the project's own files."""
+    own = dict.fromkeys([*core_files(env), *includes])
     return [f"* {title}",
             f'.include "{env["SIGNOFF_HEADER"]}"',
             f'.include "{env["SIGNOFF_NETLIST"]}"',
-            *(f'.include "{ROOT / name}"' for name in includes)]
+            *(f'.include "{ROOT / name}"' for name in own)]
 
 
 def simulate(env, text, name):

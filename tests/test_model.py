@@ -293,17 +293,45 @@ def test_mismatch_header_without_seed_fails(tmp_path):
         blocks.mismatch_header(header, 101)
 
 
-def test_resistor_paths(tmp_path):
+RECEIVER = ".subckt soplar_rx ibias rx_out vdd vss\nxls ls vdd vss soplar_ls\n" \
+           "xbias ibias nb_ext nb_st pb_ext vdd vss soplar_bias\nxcore ls nb_ext pb_ext nb_st rx_out vdd vss soplar_core\n.ends\n"
+BIAS = ".subckt soplar_bias ibias nb_ext nb_st pb_ext vdd vss\nxrt sdeg vss vss rhigh w=1u l=9u\n.ends\n"
+
+
+def test_resistor_paths_of_a_flat_core(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt soplar_ext in nbias pbias outp outn vdd vss\n"
+    netlist.write_text(".subckt soplar_core in nb_ext pb_ext nb_st out vdd vss\n"
                        "X7 main gate vss rhigh l=33u w=0.5u b=0\n"
                        "X17 a outp vss rppd l=20u w=0.5u b=0\n"
-                       "X3 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"
-                       ".subckt soplar_bias ibias nb_ext nb_st pb_ext vdd vss\n"
-                       "xrt sdeg vss vss rhigh w=1u l=9u\n.ends\n"
+                       "X3 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n" + BIAS +
                        ".subckt other a b\nxr a b vss rppd w=1u l=1u\n.ends\n")
-    paths = blocks.resistor_paths(netlist)
-    assert paths == {"rhigh": ["xrx.xcore.xext.x7", "xrx.xbias.xrt"], "rppd": ["xrx.xcore.xext.x17"]}
+    (tmp_path / "rx.spice").write_text(RECEIVER)
+    paths = blocks.resistor_paths([netlist, tmp_path / "rx.spice"])
+    assert paths == {"rhigh": ["xrx.xbias.xrt", "xrx.xcore.x7"], "rppd": ["xrx.xcore.x17"]}
+
+
+def test_resistor_paths_through_the_schematic_core(tmp_path):
+    (tmp_path / "cells.spice").write_text(BIAS)
+    (tmp_path / "core.spice").write_text(
+        ".subckt soplar_core in nb_ext pb_ext nb_st out vdd vss\nxext in nb_ext pb_ext outp outn vdd vss soplar_ext\n.ends\n"
+        ".subckt soplar_ext in nbias pbias outp outn vdd vss\nxfb main gate vss soplar_ext_fb\n"
+        "xrd outp outn vss rppd w=0.5u l=100u\n.ends\n"
+        ".subckt soplar_ext_fb out gate vss\nxrf out gate vss rhigh w=0.5u l=33u\n.ends\n")
+    (tmp_path / "rx.spice").write_text(RECEIVER)
+    paths = blocks.resistor_paths([tmp_path / name for name in ("cells.spice", "core.spice", "rx.spice")])
+    assert paths == {"rhigh": ["xrx.xbias.xrt", "xrx.xcore.xext.xfb.xrf"], "rppd": ["xrx.xcore.xext.xrd"]}
+
+
+@pytest.mark.parametrize("text", ["", ".subckt soplar_rx a\nxs a soplar_rx\n.ends\n"])
+def test_resistor_paths_without_a_receiver_fail(tmp_path, text):
+    (tmp_path / "rx.spice").write_text(text)
+    with pytest.raises(RunError):
+        blocks.resistor_paths([tmp_path / "rx.spice"])
+
+
+def test_resistor_paths_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(RunError):
+        blocks.resistor_paths([tmp_path / "none.spice"])
 
 
 def test_resistor_noise_takes_whole_instance_names():
@@ -345,11 +373,19 @@ def test_bad_spectrum_fails(tmp_path, text):
 
 
 def test_noise_deck_opens_the_probe_for_noise():
-    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SOPLAR_CORE_FLAT": "1"}
     lines = blocks.noise_deck(env).splitlines()
     first_noise = next(index for index, line in enumerate(lines) if line.startswith("noise "))
     assert lines.index("alter iprobe acmag=0") < first_noise
     assert "noise v(xrx.xcore.xst_left,xrx.xcore.xst_right) vsrc dec 20 1e+06 1e+09 1" in lines
+
+
+def test_noise_deck_names_the_schematic_core_by_path():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SOPLAR_CORE_FLAT": "",
+           "SOPLAR_CORE_FILES": "cells/soplar_st.spice"}
+    lines = blocks.noise_deck(env).splitlines()
+    assert "noise v(xrx.xcore.xst.left,xrx.xcore.xst.right) vsrc dec 20 1e+06 1e+09 1" in lines
+    assert any(line.endswith('cells/soplar_st.spice"') for line in lines)
 
 
 # release in the reflection bench
