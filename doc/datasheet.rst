@@ -141,13 +141,17 @@ start-up                       51      100     309     1000 most    ns        ex
 bit errors, CRC frame, tt              0               0 own        bits      extracted
 log10 bit error rate, 40 mV    -29.9   0       0       -9 most      log10     model
 log10 BER, eye terms, 40 mV    -141.2  -125.4  -93.6   -9 most own  log10     model
+least error-free amplitude             15.7                         mV        schematic
 least error-free amplitude             20.9                         mV        extracted
-model agreement, tt                    4.1             25 most      %         model
+model agreement, schematic, tt         4.8             25 most      %         model
+model agreement, extracted, tt         4.1             25 most own  %         model
 model threshold spread, tt             20.8            25 most own  %         model
 ============================== ======= ======= ======= ============ ========= ==========
 
 The 40 Mb/s row is the source end's, at ss_cold, ss_hot and ff_hot from ``make sections40``
-on commit f09ff66. The threshold spread is over 20 fixed-seed mismatch samples at tt. It meets its limit on the
+on commit f09ff66. The least error-free amplitudes and the model agreements are from
+``signoff sim signoff/soplar.toml sensitivity --corner tt`` and ``sensitivity_extracted`` on
+commit e105a44, and the link model section below gives their method. The threshold spread is over 20 fixed-seed mismatch samples at tt. It meets its limit on the
 draw of the core extracted as one cell, but its own standard error is near 16%, and an earlier
 draw of the same sizes gave 1.47 mV. At ss, 85 C and 1.08 V with best-case passives, a crossing
 outside CI (``make crossings`` on commit 0d1763e), the upper threshold reaches 24.6 mV against
@@ -232,8 +236,8 @@ Each term is a Gaussian tail, and the rate is their sum, at most 1. A lost bound
 inverts the bits after it, so a frame of N bits fails with probability 1 - (1 - BER)^N, given
 for the 40-bit frame and the 56-bit CRC frame.
 
-The ``model`` bench (``python3 -m soplar.corner``) takes every parameter from block runs at the
-same corner: the thresholds and chain gain from the single-pulse bisection, the retention from
+The ``model`` bench (``python3 -m soplar.corner``) takes every parameter from block runs of the
+extracted core at the same corner: the thresholds and chain gain from the single-pulse bisection, the retention from
 the far transmitter's preamble through the ladder below threshold, the hysteresis from the
 Schmitt trigger's schematic alone (the drawn core is one extracted cell), the offset from the
 same 20 fixed-seed mismatch samples as ``utp_pin_sigma`` (the idle level and the trigger's
@@ -244,7 +248,7 @@ AC gain, so the pair's own noise is included. The extractor and trigger are swit
 signal, so the noise is an estimate, and the rhigh and rppd resistors are checked to contribute
 to it.
 
-Model figures by corner:
+Model figures by corner, extracted core:
 
 =================================== ======= ======= ======= =======
 figure                              tt      ss_cold ss_hot  ff_hot
@@ -276,8 +280,27 @@ to spare. At ff_hot the margin is 0.31 ns, about 11.5 timing sigmas.
 The least error-free amplitude is the model's answer to the transistors' 1 mV bisection on
 32-bit bursts: the least amplitude at which the burst is more likely free of errors than not,
 with no random offset, as in the nominal circuit that the transistors simulate. The bursts are
-received at the source end, so only the eye terms apply. At tt the ``sensitivity`` bench found
-20.9 mV on transistors (four bursts) against 20 mV from the model, an error of 4.1% (limit 25%).
+received at the source end, so only the eye terms apply. The specification compares the model
+with the schematic, so the ``sensitivity`` bench (row ``model_agreement``) runs the model's
+block runs and the bisection on the core's schematic. The ``sensitivity_extracted`` bench (own
+row ``model_agreement_extracted``) runs both on the extracted core. At tt
+(``signoff sim signoff/soplar.toml sensitivity --corner tt`` and ``sensitivity_extracted`` on
+commit e105a44, four bursts each):
+
+============================================ ========= =========
+figure at tt                                 schematic extracted
+============================================ ========= =========
+upper threshold at the pin, model (mV)       12.0      15.4
+chain pulse gain, model (V/V)                8.09      7.43
+retention, model                             0.876     0.842
+noise at the pin, model, estimated (mV)      0.30      0.31
+least error-free amplitude, model (mV)       15        20
+least error-free amplitude, transistors (mV) 15.7      20.9
+model against transistors (%)                4.8       4.1
+============================================ ========= =========
+
+The extraction raises the upper threshold by 3.4 mV and lowers the chain gain, and the model
+follows it on either side within 5%.
 
 The ``sigma`` bench (``python3 -m soplar.mismatch``) compares the model's offset with the
 transistors on the same 20 samples: the model's estimate spreads by 0.69 mV, and single-pulse

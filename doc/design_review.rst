@@ -432,6 +432,13 @@ from its bench.
      - ``loop`` gives the phase margin from the closed-loop response of the extracted receiver
        from the pin to ``main - ref``, and prints the schematic loop gain's margin beside it.
      - Row ``loop_stability``.
+   * - D12
+     - ``model_agreement`` set the model against the extracted core, where the row names the
+       schematic (27% off its bisection).
+     - high
+     - Its block runs and bisection now simulate the core's schematic. The extracted
+       comparison is an own row.
+     - Rows ``model_agreement``, ``model_agreement_extracted``.
 
 Review of the edge stage
 ------------------------

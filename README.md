@@ -31,11 +31,15 @@ and curves, is the [datasheet](doc/datasheet.rst). The project is under the Apac
 ## Results
 
 Every figure in the first table is from the whole `signoff run signoff/soplar.toml` of commit
-f09ff66 on 2026-12-25, run in a work tree with no other change. The drawn core, the extractor
-and the Schmitt trigger in one cell, is simulated as extracted from its layout; the
-transmitter, level shifter and bias are schematics. The `ber`, `ber_eye` and `model_sigma`
-figures come from the link model, with parameters from block runs at the same corner, and the
-logic rows from Icarus and the OpenROAD flow. Limits are the specification's; rows marked "own"
+f09ff66 on 2026-12-25, run in a work tree with no other change, except the two model agreement
+rows, which are from `signoff sim signoff/soplar.toml sensitivity --corner tt` and
+`sensitivity_extracted` on commit e105a44. The drawn core, the extractor and the Schmitt
+trigger in one cell, is simulated as extracted from its layout; the transmitter, level shifter
+and bias are schematics. The `model_agreement` row names the schematic, so its bench
+(`sensitivity`) simulates the core's schematic in the model's block runs and in the bisection
+alike. The `ber`, `ber_eye` and `model_sigma` figures come from the link model, with
+parameters from block runs of the extracted core at the same corner, and the logic rows from
+Icarus and the OpenROAD flow. Limits are the specification's; rows marked "own"
 are the project's own. The run's last line was `SIGNOFF OPEN`, which is not a sign-off:
 everything that it left unmet is listed in `signoff/pending`.
 
@@ -62,7 +66,8 @@ everything that it left unmet is listed in `signoff/pending`.
 | link_30mv (stretch) | 0 bit errors | 0 | 0 | 0 | 0 |
 | ber (model) | log10 of -9 at most | 0 (open) | 0 (open) | 0 (open) | -29.9 |
 | ber_eye (own, model) | log10 of -9 at most | -125.4 | -141.2 | -93.6 | -110.4 |
-| model_agreement | 25% at most, tt | 4.1% | | | |
+| model_agreement (schematic) | 25% at most, tt | 4.8% | | | |
+| model_agreement_extracted (own) | 25% at most, tt | 4.1% | | | |
 | model_sigma (own) | 25% at most, tt | 20.8% | | | |
 | decoder_bench | 0 failures | 0, 197 listed misses | | | |
 | decoder_good_wrong (own) | 0 frames | 0 | | | |
@@ -76,10 +81,12 @@ The model's `ber` holds a release term from the reflection bench at the same cor
 ss_cold and ss_hot the node beside the far-end transmitter lets go 31.0 to 36.3 ns after a
 pulse, after the next pulse is due, as `reflection_recovery` shows on the transistors, so the
 model gives certain errors there (listed in `signoff/pending`). The eye terms alone are the
-`ber_eye` row. The model's least error-free amplitude at tt is 20 mV against 20.9 mV from the
-transistors' 1 mV bisection on 32-bit bursts (the `sensitivity` bench, four bursts), and its
-threshold spread over the same 20 mismatch samples is 0.69 mV against 0.88 mV from the
-transistors (the `sigma` bench).
+`ber_eye` row. With its parameters from block runs of the core's schematic at tt, the model
+gives a least error-free amplitude of 15 mV against 15.7 mV from the schematic's 1 mV bisection
+on 32-bit bursts (the `sensitivity` bench, four bursts). With both sides on the extracted core
+(the `sensitivity_extracted` bench) it gives 20 mV against 20.9 mV. The model's threshold spread
+over the same 20 mismatch samples is 0.69 mV against 0.88 mV from the extracted transistors
+(the `sigma` bench).
 
 Frames carry the preamble, 32 data bits and, in the CRC mode, a CRC-16/CCITT, and are separated
 by two idle bits least, which the encoder keeps. The decoder's bench runs 3616 cases at 20 and
@@ -221,7 +228,10 @@ checks. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF 
 everything that failed is on the pending list. `signoff/soplar.toml` (kind models) names the
 leaf cells and the benches, includes the locked limits `signoff/soplar.limits.toml` unchanged,
 and gives the drawn core `soplar_core` its layout, so every bench simulates the extractor and
-the Schmitt trigger as one extracted cell, the wires between them included. `signoff/core.toml`
+the Schmitt trigger as one extracted cell, the wires between them included. The one exception
+is `sensitivity`, whose row compares the model with the schematic: it leaves the core out of
+its cells and includes the core's schematic, and `soplar/spice.py` refuses such a run when the
+netlist defines the core as well. `signoff/core.toml`
 (kind analog) checks the drawn core alone: DRC, LVS, extraction, one bench and the planted
 layout fault.
 
