@@ -115,15 +115,15 @@ from copies of one tail unit held at the tail's own voltages (`benches/tails.spi
 `signoff run signoff/core.toml` (the drawn core as one cell: DRC, LVS, extraction, its own
 bench and the layout fault) gave `SIGNOFF PASS` on commit 0d1763e, whose core is unchanged since,
 with 7620 um2 for the core.
-The whole `signoff run signoff/soplar.toml` took 24.1 minutes on 8 cores (spec 20.2, faults
-3.9) with nothing else running. `.ci/run` in a clean clone of commit 4f34ec2, which adds only documents, plots, pending
-text and the flow's file list to it, passed in 23.8 minutes on 8 cores (199 tests, `SIGNOFF
-PASS core`, `SIGNOFF OPEN soplar`, spec 19.7 and faults 3.6 minutes) with every row figure
-equal to the f09ff66 run's, and `make typical` in a fresh clone of the same commit with an
-empty HOME printed the frame with 0 errors in 4.2 minutes. A second clean-clone CI of commit
-8cb432c, which tidies the decoder's testbench without changing a case or a figure, passed in
-26.6 minutes (spec 22.4, faults 3.7) with the same figures, and `make typical` from it printed
-the frame with 0 errors in 4.3 minutes.
+The whole `signoff run signoff/soplar.toml` of commit f09ff66 took 24.1 minutes on 8 cores
+(spec 20.2, faults 3.9) with nothing else running. `.ci/run` in a clean clone of commit
+38f1aaa, with an empty HOME, passed in 31.6 minutes on 8 cores (213 tests, `SIGNOFF PASS core`,
+`SIGNOFF OPEN soplar`, spec 25.8 and faults 5.2 minutes), over the 30-minute aim. It gave the
+two model agreement rows above and every other row figure equal to the f09ff66 run's. The
+`sensitivity` bench takes about 8 minutes of one core at tt and `sensitivity_extracted` about
+11, and the faults step, which that commit does not change, took 5.2 minutes against 3.6 to
+3.9 in the CI runs of commits 4f34ec2 and 8cb432c. `make typical` in a fresh clone of the same commit with an empty
+HOME printed the frame with 0 errors in 4.6 minutes.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
