@@ -434,7 +434,7 @@ from its bench.
      - Row ``loop_stability``.
    * - D12
      - ``model_agreement`` set the model against the extracted core, where the row names the
-       schematic (27% off its bisection).
+       schematic.
      - high
      - Its block runs and bisection now simulate the core's schematic. The extracted
        comparison is an own row.

@@ -21,7 +21,7 @@ class RunError(Exception):
 def subcircuits(text):
     """{name: [(instance, cell or model)]} of every .subckt in a SPICE text, names in lower case."""
     found, cell = {}, None
-    for line in text.splitlines():
+    for line in text.replace("\n+", " ").splitlines():
         words = line.split()
         if not words:
             continue
@@ -41,9 +41,9 @@ def subcircuits(text):
 
 
 def environment(core="netlist"):
-    """The signoff run's files. With core "netlist" the drawn core is the netlist's own, flat
-    where it is extracted; with "schematic" the decks include the core's schematic, which the
-    netlist must then lack."""
+    """The signoff run's files, and the drawn core's view as SOPLAR_CORE: "extracted" or
+    "netlist" where the core is the netlist's own (flat or hierarchical), "schematic" where the
+    decks include its schematic, which the netlist must then lack."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if name not in os.environ]
     if missing:
@@ -59,25 +59,23 @@ def environment(core="netlist"):
         if CORE in given:
             raise RunError(f"the signoff netlist defines {CORE}, whose schematic this bench includes: "
                            "leave it out of the bench's cells")
-        env["SOPLAR_CORE_FILES"] = os.pathsep.join(CORE_SCHEMATIC)
-        env["SOPLAR_CORE_FLAT"] = ""
+        env["SOPLAR_CORE"] = "schematic"
     else:
         if CORE not in given:
             raise RunError(f"the signoff netlist has no {CORE}: list it in the bench's cells")
         hierarchical = any(cell == "soplar_st" for _, cell in given[CORE])
-        env["SOPLAR_CORE_FILES"] = ""
-        env["SOPLAR_CORE_FLAT"] = "" if hierarchical else "1"
+        env["SOPLAR_CORE"] = "netlist" if hierarchical else "extracted"
     return env
 
 
 def core_files(env):
-    return [name for name in env.get("SOPLAR_CORE_FILES", "").split(os.pathsep) if name]
+    return list(CORE_SCHEMATIC) if env.get("SOPLAR_CORE") == "schematic" else []
 
 
 def core_net(env, block, net):
     """An inner net of one of the core's blocks, from the receiver: the extraction turns
     xst.left into xst_left."""
-    joint = "_" if env.get("SOPLAR_CORE_FLAT", "1") else "."
+    joint = "_" if env.get("SOPLAR_CORE", "extracted") == "extracted" else "."
     return f"xrx.xcore.{block}{joint}{net}"
 
 

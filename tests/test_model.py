@@ -373,7 +373,7 @@ def test_bad_spectrum_fails(tmp_path, text):
 
 
 def test_noise_deck_opens_the_probe_for_noise():
-    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SOPLAR_CORE_FLAT": "1"}
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SOPLAR_CORE": "extracted"}
     lines = blocks.noise_deck(env).splitlines()
     first_noise = next(index for index, line in enumerate(lines) if line.startswith("noise "))
     assert lines.index("alter iprobe acmag=0") < first_noise
@@ -381,8 +381,7 @@ def test_noise_deck_opens_the_probe_for_noise():
 
 
 def test_noise_deck_names_the_schematic_core_by_path():
-    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SOPLAR_CORE_FLAT": "",
-           "SOPLAR_CORE_FILES": "cells/soplar_st.spice"}
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SOPLAR_CORE": "schematic"}
     lines = blocks.noise_deck(env).splitlines()
     assert "noise v(xrx.xcore.xst.left,xrx.xcore.xst.right) vsrc dec 20 1e+06 1e+09 1" in lines
     assert any(line.endswith('cells/soplar_st.spice"') for line in lines)

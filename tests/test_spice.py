@@ -20,6 +20,11 @@ def run(tmp_path, monkeypatch):
     return given
 
 
+def test_subcircuits_join_continued_lines():
+    found = spice.subcircuits(".subckt top a b\nX1 a b\n+ mid w=1\n.ends\n")
+    assert found == {"top": [("x1", "mid")]}
+
+
 def test_subcircuits_list_instances_by_cell():
     found = spice.subcircuits(".SUBCKT top a b\nX1 a b mid params: w=1\nm1 a b c d nmos\n.ends\n.subckt mid a b\nxr a b vss rppd w=1u\n.ends\n")
     assert found == {"top": [("x1", "mid")], "mid": [("xr", "rppd")]}
