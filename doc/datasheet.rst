@@ -88,7 +88,9 @@ frame_done output    vdd     0 or vdd           one cycle at the end of each fra
                                                 ``miss`` when a frame breaks off after the
                                                 start of its data
 frame_good output    vdd     0 or vdd           with ``frame_done``: every bit received, no
-                                                ``miss``, and the CRC matched in the CRC mode
+                                                ``miss``, and the CRC matched in the CRC mode;
+                                                without the CRC, blind to a lost pulse
+                                                between two equal bits
 load       input     vdd     0 or vdd           encoder: sends ``word`` when ``busy`` is low
 word       input     vdd     32 bits            encoder: the data, most significant bit first
 busy       output    vdd     0 or vdd           encoder: high through the frame and the two
@@ -103,8 +105,11 @@ Operating conditions
 ===================================== ============================================
 supply at the pins, droop included     1.08 to 1.32 V
 temperature                            -20 to 85 C
-bit rate                               20 Mb/s at every node position, 40 Mb/s at
-                                       the source end and section 2 only
+bit rate                               20 and 40 Mb/s with the receiving node at
+                                       the source end or section 2. Farther
+                                       receiving nodes lose frames at tt, ss_cold
+                                       or ss_hot (see the application note on
+                                       node position).
 decoder clock                          160 MHz, both edges used
 bias reference                         10 uA
 pulse at the receiving pin             40 mV least, at the transmitter's weakest
@@ -147,6 +152,10 @@ model agreement, schematic, tt         4.8             25 most      %         mo
 model agreement, extracted, tt         4.1             25 most own  %         model
 model threshold spread, tt             20.8            25 most own  %         model
 ============================== ======= ======= ======= ============ ========= ==========
+
+The thresholds are for a trapezoidal test pulse at the pin (1 ns edges, 2 ns flat top, 7.1 ohm
+source). The transmitter's own pulse, received over the ladder, is narrower at tt and ff_hot
+and needs a deeper dip there.
 
 The 40 Mb/s row is the source end's, at ss_cold, ss_hot and ff_hot from ``make sections40``
 on commit f09ff66. The least error-free amplitudes and the model agreements are from
@@ -391,9 +400,11 @@ are not given out), 12.5 to 18.75 ns after the rising edge at ``pulse`` of the m
 that decides the bit, counted to the clock edge that raises ``valid``. ``frame_done`` comes one
 cycle at the end of every frame whose data had started, with the same latency after the last
 bit's mid-bit pulse. A frame is to be used only when ``frame_good`` is high with
-``frame_done``. After ``miss`` the decoder can lock inside the rest of the damaged frame and
-give bits and further bad frame ends before the idle bits, so bits since the last frame end
-must be dropped unless the frame ends good. Without the idle bits, a lost pulse can also cost
+``frame_done``. Without the CRC, a lost pulse between two equal bits raises no ``miss`` and
+inverts the later bits of a frame that still ends good, so only the CRC mode detects it. After
+``miss`` the decoder can lock inside the rest of the damaged frame and give bits and further
+bad frame ends before the idle bits, so bits since the last frame end must be dropped unless
+the frame ends good. Without the idle bits, a lost pulse can also cost
 the frames that follow.
 
 At 40 Mb/s no window separates a reflection that lags by 6.25 ns or more from a real half bit,
@@ -474,8 +485,8 @@ delay bench's waveforms and the model bench's parameters.
 
 .. figure:: plots/thresholds.png
 
-   Pin-referred upper threshold of a single 3 ns pulse (transistors) and the lower threshold
-   (the Schmitt trigger's static one over the chain gain, model).
+   Pin-referred upper threshold of the trapezoidal test pulse (transistors) and the lower
+   threshold (the Schmitt trigger's static one over the chain gain, model).
 
 .. figure:: plots/ber.png
 

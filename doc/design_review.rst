@@ -328,8 +328,8 @@ from its bench.
        after a lost pulse, a false pulse or a reset decodes in the decoder's bench, in both
        modes. Back to back, 65 of the 84 lost-pulse cases still lose a later frame, and they
        are printed as outside the framing rule.
-     - Rows ``decoder_bench`` and ``decoder_good_wrong`` (no frame ends good with data not
-       sent), ``encoder_bench`` with the planted gap fault, and ``link_crc`` through the
+     - Rows ``decoder_bench`` and ``decoder_good_wrong`` (in the CRC mode, no frame ends good
+       with data not sent), ``encoder_bench`` with the planted gap fault, and ``link_crc`` through the
        transistors.
    * - D5
      - At 40 Mb/s the half-bit window (3 to 5 units) takes every reflection that lags by
@@ -439,6 +439,12 @@ from its bench.
      - Its block runs and bisection now simulate the core's schematic. The extracted
        comparison is an own row.
      - Rows ``model_agreement``, ``model_agreement_extracted``.
+   * - D13
+     - The datasheet gave 20 Mb/s at every node, ``frame_good`` as complete without the CRC,
+       and thresholds without their test pulse.
+     - medium
+     - Each now states its limit.
+     - None; documents only.
 
 Review of the edge stage
 ------------------------

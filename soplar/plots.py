@@ -113,7 +113,7 @@ def threshold_chart(rows, parameters, path, source):
     axes.set_xticks(list(places), CORNERS)
     axes.set_ylabel("threshold at the pin (mV)")
     axes.set_ylim(0, 32)
-    axes.set_title("Pin-referred thresholds of a single 3 ns pulse", fontsize=9)
+    axes.set_title("Pin-referred thresholds of the trapezoidal test pulse", fontsize=9)
     axes.legend(fontsize=8, loc="upper left", ncol=3)
     figure.tight_layout()
     save(figure, path, source)

@@ -1,5 +1,7 @@
-"""Pin-referred thresholds of the receiver: the least single 3 ns pulse at the pin, fed through
-the pin's source impedance, that gives exactly one output pulse, found by bisection."""
+"""Pin-referred thresholds of the receiver: the least trapezoidal test pulse at the pin (1 ns
+edges, 2 ns flat top), fed through the pin's source impedance, that gives exactly one output
+pulse, found by bisection. The transmitter's own pulse is narrower at some corners and needs a
+deeper dip."""
 
 import sys
 from pathlib import Path

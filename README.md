@@ -54,7 +54,7 @@ everything that it left unmet is listed in `signoff/pending`.
 | loop_stability | 45 deg least | 76 deg | 74 deg | 73 deg | 77 deg |
 | startup | 1000 ns at most | 100 ns | 309 ns | 187 ns | 51 ns |
 | pulse_least, pulse_most (own) | 40 mV least, 44 mV most at ss_hot | 52.3 mV | 44.1 mV | 42.1 mV | 58.5 mV |
-| utp_pin (own) | 24 mV most | 15.4 mV | 16.7 mV | 21.0 mV | 18.8 mV |
+| utp_pin (own), trapezoidal test pulse (1 ns edges, 2 ns top, 7.1 ohm) | 24 mV most | 15.4 mV | 16.7 mV | 21.0 mV | 18.8 mV |
 | utp_pin_sigma (own) | 1.33 mV most, 20 samples at tt | 0.88 mV | | | |
 | frontend_gain (own) | 2.5 least | 4.41 | 4.77 | 3.80 | 3.27 |
 | ext_tail_margin (own) | 0 V least | 125 mV | 11 mV | 43 mV | 262 mV |
@@ -93,8 +93,8 @@ by two idle bits least, which the encoder keeps. The decoder's bench runs 3616 c
 40 Mb/s in both modes and judges every frame against a frame-level reference: none fails outside
 `tb/known_misses.txt`, whose 197 cases are reflections that the 3.125 ns grid can't tell from a
 real half bit (19 or 20 ns behind at 20 Mb/s, 8 ns at 40 Mb/s; row `decoder_reflection_lag` in
-`signoff/pending`), and no frame ends good with data not sent. With frames back to back, outside
-the framing rule, 65 of its 84 lost-pulse cases lose a later frame. The encoder's CRC frame
+`signoff/pending`), and in the CRC mode no frame ends good with data not sent. With frames back
+to back, outside the framing rule, 65 of its 84 lost-pulse cases lose a later frame. The encoder's CRC frame
 crosses the transistors to the near-end receiver and decodes with one good frame end. The flow
 gives the decoder 317 cells on 11431 um2 and the encoder 499 cells on 15747 um2 at 20 Mb/s,
 with 0.77 and 1.25 mW at the fast library with default activity. The planted faults (a grounded
