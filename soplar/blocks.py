@@ -9,7 +9,7 @@ import statistics
 from pathlib import Path
 
 from soplar import bursts, measure, stimulus, thresholds
-from soplar.spice import ROOT, RunError, core_files, core_net, preamble, printed, simulate, subcircuits
+from soplar.spice import ROOT, RunError, core_net, deck_files, preamble, printed, simulate, subcircuits
 
 # retention run: the preamble and the first data bits, below the receiver's threshold
 RETENTION_SHARE = 0.7
@@ -153,8 +153,8 @@ def receiver_noise(env):
     contributions = {name: float(value) for name, value in
                      re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M)
                      if not name.endswith(("_thermal", "_1overf", "_flicker"))}
-    files = [env["SIGNOFF_NETLIST"], *(ROOT / name for name in [*core_files(env), RECEIVER_CELL])]
-    return with_pair, without_pair, resistor_noise(contributions, resistor_paths(files))
+    paths = resistor_paths(deck_files(env, [RECEIVER_CELL]))
+    return with_pair, without_pair, resistor_noise(contributions, paths)
 
 
 def resistor_paths(files, top="soplar_rx", path="xrx"):

@@ -79,13 +79,18 @@ def core_net(env, block, net):
     return f"xrx.xcore.{block}{joint}{net}"
 
 
-def preamble(env, title, includes):
-    """Title, the signoff header and netlist, then the project's own files."""
+def deck_files(env, includes):
+    """The netlists that a deck includes after the signoff header: the signoff netlist, then the
+    project's own files, the core's schematic first where the run uses it."""
     own = dict.fromkeys([*core_files(env), *includes])
+    return [env["SIGNOFF_NETLIST"], *(ROOT / name for name in own)]
+
+
+def preamble(env, title, includes):
+    """Title, the signoff header, then the deck's netlists."""
     return [f"* {title}",
             f'.include "{env["SIGNOFF_HEADER"]}"',
-            f'.include "{env["SIGNOFF_NETLIST"]}"',
-            *(f'.include "{ROOT / name}"' for name in own)]
+            *(f'.include "{file}"' for file in deck_files(env, includes))]
 
 
 def simulate(env, text, name):

@@ -54,6 +54,14 @@ def test_schematic_core_is_included_after_the_netlist(run):
         [*spice.CORE_SCHEMATIC, "cells/soplar_rx.spice"]
 
 
+def test_deck_files_are_what_the_preamble_includes(run):
+    run(LEAVES)
+    env = spice.environment("schematic")
+    lines = spice.preamble(env, "title", ["cells/soplar_rx.spice"])
+    included = [line.split('"')[1] for line in lines if line.startswith(".include")]
+    assert included[1:] == [str(file) for file in spice.deck_files(env, ["cells/soplar_rx.spice"])]
+
+
 def test_schematic_core_beside_an_extracted_one_fails(run):
     run(EXTRACTED + LEAVES)
     with pytest.raises(RunError, match="leave it out"):
