@@ -329,8 +329,8 @@ from its bench.
        modes. Back to back, 65 of the 84 lost-pulse cases still lose a later frame, and they
        are printed as outside the framing rule.
      - Rows ``decoder_bench`` and ``decoder_good_wrong`` (in the CRC mode, no frame ends good
-       with data not sent), ``encoder_bench`` with the planted gap fault, and ``link_crc`` through the
-       transistors.
+       with data not sent), ``encoder_bench`` with the planted gap fault, and ``link_crc``
+       through the transistors.
    * - D5
      - At 40 Mb/s the half-bit window (3 to 5 units) takes every reflection that lags by
        6.25 ns or more, and a window one unit shorter passed the bench, so no case held the

@@ -94,13 +94,13 @@ by two idle bits least, which the encoder keeps. The decoder's bench runs 3616 c
 `tb/known_misses.txt`, whose 197 cases are reflections that the 3.125 ns grid can't tell from a
 real half bit (19 or 20 ns behind at 20 Mb/s, 8 ns at 40 Mb/s; row `decoder_reflection_lag` in
 `signoff/pending`), and in the CRC mode no frame ends good with data not sent. With frames back
-to back, outside the framing rule, 65 of its 84 lost-pulse cases lose a later frame. The encoder's CRC frame
-crosses the transistors to the near-end receiver and decodes with one good frame end. The flow
-gives the decoder 317 cells on 11431 um2 and the encoder 499 cells on 15747 um2 at 20 Mb/s,
-with 0.77 and 1.25 mW at the fast library with default activity. The planted faults (a grounded
-extractor tail, a quarter-size level-shifter shunt capacitor aimed at `ber_eye`, an off-by-one
-decoder window, an encoder gap one bit short, and an open feedback capacitor in the core's
-layout) were each caught.
+to back, outside the framing rule, 65 of its 84 lost-pulse cases lose a later frame. The
+encoder's CRC frame crosses the transistors to the near-end receiver and decodes with one good
+frame end. The flow gives the decoder 317 cells on 11431 um2 and the encoder 499 cells on 15747
+um2 at 20 Mb/s, with 0.77 and 1.25 mW at the fast library with default activity. The planted
+faults (a grounded extractor tail, a quarter-size level-shifter shunt capacitor aimed at
+`ber_eye`, an off-by-one decoder window, an encoder gap one bit short, and an open feedback
+capacitor in the core's layout) were each caught.
 
 The loop phase margin is read from the closed-loop response of the extracted receiver from
 the pin to the inverter's output against the replica (the `loop` bench), since a flat
