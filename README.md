@@ -117,16 +117,16 @@ bench and the layout fault) gave `SIGNOFF PASS` on commit 0d1763e, whose core is
 with 7620 um2 for the core.
 The whole `signoff run signoff/soplar.toml` of commit f09ff66 took 24.1 minutes on 8 cores
 (spec 20.2, faults 3.9) with nothing else running. `.ci/run` in a clean clone of commit
-b2284f6, with an empty HOME, passed in 30.0 minutes on 8 cores (214 tests, `SIGNOFF PASS core`,
-`SIGNOFF OPEN soplar`, spec 24.6 and faults 4.5 minutes). It gave the two model agreement rows
+91d195c, with an empty HOME, passed in 30.0 minutes on 8 cores (215 tests, `SIGNOFF PASS core`,
+`SIGNOFF OPEN soplar`, spec 25.0 and faults 4.4 minutes). It gave the two model agreement rows
 above and every other row figure equal to the f09ff66 run's, and a `values.csv` equal to that of
-the same CI of commit 65eeaec, whose benches and circuits are the same and which took
+the same CI of commits b2284f6 (30.0 minutes) and 65eeaec, whose benches and circuits are the same and which took
 39.3 minutes (spec 32.0, faults 6.6). The CI of commit 38f1aaa took 31.6 minutes, and the faults
 step, unchanged since commit 4f34ec2, took 3.6 to 6.6 minutes over these runs, so the time
 varies from run to run. The
 `sensitivity` bench takes about 8 minutes of one core at tt and `sensitivity_extracted` about
-11. `make typical` in a fresh clone of commit b2284f6 with an empty HOME printed the frame with
-0 errors and exited 0 in 4.7 minutes.
+11. `make typical` in a fresh clone of commit 91d195c with an empty HOME printed the frame with
+0 errors and exited 0 in 5.0 minutes.
 
 An edge stage for the receiver, meant to let every node position decode, was designed, drawn
 and run extracted, and was not adopted: it decoded section 8 at tt and ff_hot but not at the
